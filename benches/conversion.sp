@@ -1,0 +1,92 @@
+monsil conversion bench, whole circuit from EN rising, 248 cycles
+*-------------------------------------------------------------------------------
+* conversion.sp   whole-circuit conversion of one bridge ratio
+*-------------------------------------------------------------------------------
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/monsil.spice
+
+*-------------------------------------------------------------------------------
+* Bench settings
+*-------------------------------------------------------------------------------
+.param ratio_set = {ratio}
+.param rfix      = 20k
+.param rntc      = {rfix * (1 - ratio_set) / (1 + ratio_set)}
+.param rforce    = 100
+.param rline     = 100
+.param ccable    = 100p
+.param period    = {1 / 256k}
+.param ten       = 1u
+
+*-------------------------------------------------------------------------------
+* Supply, clock and enable
+*-------------------------------------------------------------------------------
+vdd    vdd     0  {vdd}
+vclk   clk_src 0  pulse(0 {vdd} {period / 2} 5n 5n {period / 2 - 5n} {period})
+rclk   clk_src clk 1k
+ven    en_src  0  pwl(0 0 {ten} 0 {ten + 5n} {vdd})
+ren    en_src  en  1k
+
+*-------------------------------------------------------------------------------
+* Twin-NTC bridge and its cable
+*-------------------------------------------------------------------------------
+* force line into the bridge top, sense lines back to the DAC
+rbt    bt      btop    {rforce}
+cbt    bt      0       {ccable}
+rbts   btop    bts     {rline}
+cbts   bts     0       {ccable}
+rbb    0       bb      {rline}
+cbb    bb      0       {ccable}
+
+* ammeters on the two upper arms
+vmp    btop    arm_p   0
+vmn    btop    arm_n   0
+rntcp  arm_p   np      {rntc}
+rfixp  np      0       {rfix}
+rfixn  arm_n   nn      {rfix}
+rntcn  nn      0       {rntc}
+
+rinp   np      inp     {rline}
+cinp   inp     0       {ccable}
+rinn   nn      inn     {rline}
+cinn   inn     0       {ccable}
+
+* resistor ratio of the bridge, read by the figures script
+vratio ratio_node 0 {(rfix - rntc) / (rfix + rntc)}
+
+*-------------------------------------------------------------------------------
+* Device under test and the decimator input it drives
+*-------------------------------------------------------------------------------
+xdut   vdd 0 clk en bt bts bb inp inn bs monsil
+xbsl   bs  0 cparasitic c=20f
+
+.control
+set num_threads=1
+save v(ratio_node) v(vdd) v(en) v(clk) v(bs) v(xdut.p1) v(xdut.p1d) v(xdut.vp) v(xdut.vn) v(xdut.y) v(xdut.yb)
++ v(xdut.dh) v(xdut.dl) v(xdut.xcore.xchp.top) v(xdut.xcore.xchn.top) i(vdd) i(vmp) i(vmn)
+* cycle 248 starts at 970.7 us
+tran 10n 972u 0 40n
+shell python3 $ROOT/scripts/cpu_seconds.py
+
+let ratio = v(ratio_node)
+let supply = v(vdd)
+let en = v(en)
+let clk = v(clk)
+let bs = v(bs)
+let p1 = v(xdut.p1)
+let p1d = v(xdut.p1d)
+let vp = v(xdut.vp)
+let vn = v(xdut.vn)
+let y = v(xdut.y)
+let yb = v(xdut.yb)
+let dh = v(xdut.dh)
+let dl = v(xdut.dl)
+let topp = v(xdut.xcore.xchp.top)
+let topn = v(xdut.xcore.xchn.top)
+let idd = -i(vdd)
+let iup = i(vmp) + i(vmn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata conversion.txt ratio supply en clk p1 p1d bs vp vn idd iup y yb dh dl topp topn
+.endc
+.end
