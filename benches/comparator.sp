@@ -3,6 +3,10 @@ comparator testbench: offset, resolve time, kickback, DAC enables and power
 * comparator.sp   offset, speed, kickback and power of the comparator
 *-------------------------------------------------------------------------------
 
+* The decisions hang on a fraction of a mV, and a looser tolerance lets the
+* integration error of each phi1 edge outweigh that, so the bench sets its own.
+.option reltol=1e-4
+
 *-------------------------------------------------------------------------------
 * Timing
 *-------------------------------------------------------------------------------

@@ -22,6 +22,11 @@ ren     en_src   en       1k
 
 xdut    clk en p1 p1b p1d p1db p2 p2b p3 p3b st stb vdd 0 phasegen
 
+* The charge tolerance is tightened so that the truncation error check sees the
+* femtofarad latch nodes. At the default a step can flip a START latch with no
+* input change.
+.option chgtol=1e-16
+
 *-------------------------------------------------------------------------------
 * Loads
 *-------------------------------------------------------------------------------
@@ -39,11 +44,7 @@ xload10 stb      0        cparasitic  c=10f
 .control
 set num_threads=1
 save v(clk) v(en) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p3) v(p3b) v(st) v(stb) v(vdd) i(vdd)
-tran 1n 120u 0 40n
-
-* CPU time of this run so far, taken right after the transient
-set cpu_text = `python3 $ROOT/scripts/cpu_seconds.py | tr -dc 0-9.`
-let cpu_s = $cpu_text
+tran 1n 120u 0 20n
 
 let supply = v(vdd)[0]
 let half   = supply/2
@@ -371,12 +372,6 @@ echo "active_nw = $&active_nw"
 echo "idle_na = $&idle_na"
 echo "idle_offset_mv = $&idle_offset_mv"
 echo "missing_events = $&missing"
-
-* CPU per clock cycle, over every simulated cycle including standby
-let cycles = time[length(time)-1]/period
-let cpu_per_cycle_s = cpu_s/cycles
-echo "cpu_s = $&cpu_s"
-echo "simulated_cycles = $&cycles"
-echo "cpu_per_cycle_s = $&cpu_per_cycle_s"
+rusage time
 .endc
 .end

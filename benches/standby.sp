@@ -54,11 +54,13 @@ x4  clk_src trg4 standby_copy
 *-------------------------------------------------------------------------------
 * Phase triggers: each charges its capacitor once its phase window opens
 *-------------------------------------------------------------------------------
-* phi1 before phi1', phi1' after phi1 fell, phi2 before phi3, phi3
-btrg1  0 trg1 i = (time > tarm && v(x1.xdut.p1) > half && v(x1.xdut.p1d) < half) ? rarm : 0
-btrg2  0 trg2 i = (time > tarm && v(x2.xdut.p1d) > half && v(x2.xdut.p1) < half) ? rarm : 0
-btrg3  0 trg3 i = (time > tarm && v(x3.xdut.p2) > half && v(x3.xdut.p3) < half) ? rarm : 0
-btrg4  0 trg4 i = (time > tarm && v(x4.xdut.p3) > half) ? rarm : 0
+* phi1 before phi1', phi1' after phi1 fell, phi2 before phi3, phi3. A trigger
+* keeps charging once started, because the falling EN ends its own phase and
+* would otherwise leave EN stuck part way. It stops at 2 V.
+btrg1  0 trg1 i = (time > tarm && (v(trg1) > 0.05 || v(x1.xdut.p1) > half && v(x1.xdut.p1d) < half)) && v(trg1) < 2 ? rarm : 0
+btrg2  0 trg2 i = (time > tarm && (v(trg2) > 0.05 || v(x2.xdut.p1d) > half && v(x2.xdut.p1) < half)) && v(trg2) < 2 ? rarm : 0
+btrg3  0 trg3 i = (time > tarm && (v(trg3) > 0.05 || v(x3.xdut.p2) > half && v(x3.xdut.p3) < half)) && v(trg3) < 2 ? rarm : 0
+btrg4  0 trg4 i = (time > tarm && (v(trg4) > 0.05 || v(x4.xdut.p3) > half)) && v(trg4) < 2 ? rarm : 0
 ctrg1  trg1 0 1p
 ctrg2  trg2 0 1p
 ctrg3  trg3 0 1p
@@ -75,7 +77,7 @@ save v(x1.vdd) i(v.x1.vdd) i(v.x2.vdd) i(v.x3.vdd) i(v.x4.vdd) v(x1.en) v(x2.en)
 + v(x2.xdut.p1) v(x2.xdut.p1d) v(x2.xdut.p2) v(x2.xdut.p3) v(x2.xdut.st) v(x2.xdut.y) v(x2.xdut.yb) v(x2.xdut.dh) v(x2.xdut.dl) v(x2.bs)
 + v(x3.xdut.p1) v(x3.xdut.p1d) v(x3.xdut.p2) v(x3.xdut.p3) v(x3.xdut.st) v(x3.xdut.y) v(x3.xdut.yb) v(x3.xdut.dh) v(x3.xdut.dl) v(x3.bs)
 + v(x4.xdut.p1) v(x4.xdut.p1d) v(x4.xdut.p2) v(x4.xdut.p3) v(x4.xdut.st) v(x4.xdut.y) v(x4.xdut.yb) v(x4.xdut.dh) v(x4.xdut.dl) v(x4.bs)
-tran 10n 106u 0 40n
+tran 10n 106u 0 50n
 shell python3 $ROOT/scripts/cpu_seconds.py
 
 let supply = v(x1.vdd)

@@ -7,74 +7,68 @@
 * Master latch
 *-------------------------------------------------------------------------------
 * input devices, OUTP side sees VN and OUTN side sees VP on both rails
-xinnp       ndrp    VN      VSS     VSS  sg13_lv_nmos w=6u    l=1.5u  ng=2
-xinnn       ndrn    VP      VSS     VSS  sg13_lv_nmos w=6u    l=1.5u  ng=2
-xinpp       pdrp    VN      phead   VDD  sg13_lv_pmos w=6u    l=1.5u  ng=2
-xinpn       pdrn    VP      phead   VDD  sg13_lv_pmos w=6u    l=1.5u  ng=2
+xinnp       ndrp    VN      VSS     VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
+xinnn       ndrn    VP      VSS     VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
+xinpp       pdrp    VN      phead   VDD  sg13_lv_pmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
+xinpn       pdrn    VP      phead   VDD  sg13_lv_pmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
 
 * The PMOS input sources hang from a header that opens in standby. Near the
 * low end of the common mode the input gates would otherwise tunnel about
 * 2 nA each from VDD at the fast corner.
-xheader     phead   enb     VDD     VDD  sg13_lv_pmos w=4u    l=0.5u  ng=2
+xheader     phead   enb     VDD     VDD  sg13_lv_pmos w=4u    l=0.5u  ng=2  $ cuts input gate tunnelling
 
 * The gating devices sit between the input devices and the latch, so the large
 * input channels stay off the latch while it resets. Otherwise the reset level
 * follows the input common mode toward one rail.
-xgatenp     nsrcp   gaten   ndrp    VSS  sg13_lv_nmos w=2u    l=0.13u
-xgatenn     nsrcn   gaten   ndrn    VSS  sg13_lv_nmos w=2u    l=0.13u
-xgatepp     psrcp   gatep   pdrp    VDD  sg13_lv_pmos w=2u    l=0.5u
-xgatepn     psrcn   gatep   pdrn    VDD  sg13_lv_pmos w=2u    l=0.5u
-
-* Local drivers sharpen the phi1 edge at the gating devices. On a slow edge the
-* latch tips while the gating devices are still turning on, and their own
-* mismatch then sets the decision.
-xgatenin    gaten   P1B     VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u
-xgatenip    gaten   P1B     VDD     VDD  sg13_lv_pmos w=1.5u  l=0.3u
-xgatepin    gatep   P1      VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u
-xgatepip    gatep   P1      VDD     VDD  sg13_lv_pmos w=1.5u  l=0.3u
+xgatenp     nsrcp   P1      ndrp    VSS  sg13_lv_nmos w=2u    l=0.13u  $ short, low on-resistance
+xgatenn     nsrcn   P1      ndrn    VSS  sg13_lv_nmos w=2u    l=0.13u  $ short, low on-resistance
+xgatepp     psrcp   P1B     pdrp    VDD  sg13_lv_pmos w=2u    l=0.5u   $ long PMOS leaks less
+xgatepn     psrcn   P1B     pdrn    VDD  sg13_lv_pmos w=2u    l=0.5u   $ long PMOS leaks less
 
 * cross-coupled pair
-xlatnp      outp    outn    nsrcp   VSS  sg13_lv_nmos w=3u    l=0.13u ng=2
-xlatnn      outn    outp    nsrcn   VSS  sg13_lv_nmos w=3u    l=0.13u ng=2
-xlatpp      outp    outn    psrcp   VDD  sg13_lv_pmos w=3u    l=0.13u ng=2
-xlatpn      outn    outp    psrcn   VDD  sg13_lv_pmos w=3u    l=0.13u ng=2
+xlatnp      outp    outn    nsrcp   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
+xlatnn      outn    outp    nsrcn   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
+xlatpp      outp    outn    psrcp   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
+xlatpn      outn    outp    psrcn   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
 
 * Weak restore devices bypass each input device once the pair has tipped. Near
 * either rail one input pair is off, and without them the losing (or winning)
 * output would hang at mid-rail. They are kept weak so that they carry little
 * current while both outputs still sit at the reset level.
-xrstnp      ndrp    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u
-xrstnn      ndrn    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u
-xrstpp      pdrp    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u
-xrstpn      pdrn    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u
+xrstnp      ndrp    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ weak
+xrstnn      ndrn    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ weak
+xrstpp      pdrp    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ weak
+xrstpn      pdrn    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ weak
 
 * The matching clamps take each input drain on the other side to its rail as
 * well, so both sides end every decision in the same state. Near a rail the
 * weak input pair cannot do it, and the drains it leaves behind would kick
 * the C0 plates unequally through the input gate overlap.
-xclpnp      ndrp    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u
-xclpnn      ndrn    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u
-xclppp      pdrp    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u
-xclppn      pdrn    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u
+xclpnp      ndrp    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ as the restore
+xclpnn      ndrn    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ as the restore
+xclppp      pdrp    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ as the restore
+xclppn      pdrn    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ as the restore
 
 * Reset on phi3 shorts the outputs, so they share their charge and meet near
 * mid-rail, where both input pairs have gain at the next phi1.
-xeqn        outp    P3      outn    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xeqp        outp    P3B     outn    VDD  sg13_lv_pmos w=0.5u  l=0.3u
+xeqn        outp    P3      outn    VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ short, leaks least
+xeqp        outp    P3B     outn    VDD  sg13_lv_pmos w=0.5u  l=0.3u  $ 1.6 us to settle
 
 * The losing side leaves its source node floating at whatever level it reached,
 * so the source nodes are shorted as well to avoid a memory of the last decision.
-xeqsn       nsrcp   P3      nsrcn   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xeqsp       psrcp   P3B     psrcn   VDD  sg13_lv_pmos w=0.5u  l=0.3u
+xeqsn       nsrcp   P3      nsrcn   VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ short, leaks least
+xeqsp       psrcp   P3B     psrcn   VDD  sg13_lv_pmos w=0.5u  l=0.3u  $ 1.6 us to settle
 
 * Standby parks both outputs low. With an output high, the gate of the
 * opposite NMOS latch device would tunnel several nA at the fast corner.
-xparkp      outp    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xparkn      outn    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xparkp      outp    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum gate area
+xparkn      outn    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum gate area
 
 *-------------------------------------------------------------------------------
 * Control
 *-------------------------------------------------------------------------------
+* Logic NMOS use the minimum length, which leaks least in this kit at 70 C
+* (about 1 nA/um against 8 nA/um at 0.5 um). Logic PMOS use 0.3 um or more.
 * enable inverse
 xenbn       enb     EN      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
 xenbp       enb     EN      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.5u

@@ -7,4 +7,8 @@ xhdr   EN BT VDD VSS header
 xpg    CLK EN P1 P1B P1D P1DB P2 P2B P3 P3B ST STB VDD VSS phasegen
 xcore  INP INN BTS BB VP VN P1 P1B P1D P1DB P2 P2B P3 P3B ST STB EN Y YB DH DL BS
 +      VDD VSS core
+
+* estimated wire loads of the clock and enable routes
+xwclk  CLK VSS cparasitic c=20f
+xwen   EN  VSS cparasitic c=20f
 .ends monsil

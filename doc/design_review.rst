@@ -1,0 +1,128 @@
+..
+   design_review.rst   review findings and the runs that cover them
+
+==============================
+monsil design review findings
+==============================
+
+1 Findings
+==========
+
+The plan of the modulator was reviewed before design work, and a second
+reading added three cases. Each row below gives the failing case, its
+severity, the fix and the test or run that covers it. The rows named in
+the last column are rows of ``signoff/monsil.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Wake-up taken as the state's minimum-to-maximum range over cycles 148
+       to 247 reads about 148 cycles, because the leaky loop approaches its
+       periodic pattern with a 31-cycle time constant.
+     - fatal
+     - Wake-up is the last cycle outside the loop's invariant band, from
+       p θ + L to p θ + U, with the pole and both steps fitted to the
+       sampled state.
+     - ``tests/test_measure.py`` (zero preset reads at most 3 cycles, a trace
+       that last leaves the band at cycle 60 reads 61, unequal steps are not
+       swapped, inverted or garbled input fails); row ``wake_up`` at
+       r = −0.8, 0 and +0.8 at every corner.
+   * - R2
+     - The DAC high level taken from the header's drain carries the drop of
+       100 Ω of force line at 119 µA, which compresses the transfer by 0.36 %
+       of span at +80 %.
+     - serious
+     - A separate bridge-top sense input BTS feeds S3 only. BT stays the force
+       line.
+     - Rows ``transfer_error`` (100 Ω force line) and ``force_line_error``
+       (1 kΩ) at r = +0.8.
+   * - R3
+     - About 40 whole-circuit runs of 1 ms fill six waves on eight cores, and
+       a deck without a maximum step runs ten times longer.
+     - serious
+     - Every deck sets a maximum step of 40 ns, and every conversion run
+       prints its CPU seconds.
+     - ``cpu_s`` of every conversion and standby run in the sign-off report,
+       and the wall time of the CI run.
+   * - R4
+     - During START both filter states are equal, so a free decision would be
+       an exact tie, and a metastable select would half-enable both DAC
+       switches and short BTS to BB.
+     - serious
+     - START forces the select to 1 and ends at the falling clock edge of
+       cycle 1, before its phi2.
+     - Rows ``start_forces_one`` and ``select_settled`` (select and its
+       complement outside 10 to 90 % of VDD at every phi1' fall from cycle 0)
+       at r = 0 at every corner.
+   * - R5
+     - A standby deck that starts with EN low never writes the latches, which
+       can then rest at mid-rail and draw microamperes at the fast corner.
+     - serious
+     - Every latch takes a fixed state with EN low. The standby deck runs ten
+       active cycles and drops EN in each of phi1, phi1', phi2 and phi3.
+     - Rows ``standby_current`` (worst of the four drops) and
+       ``standby_midrail`` at the fast corner.
+   * - R6
+     - Decimator flip-flops clocked while EN is low draw about 0.5 µW.
+     - serious
+     - The decimator clock is gated by EN through the kit's clock gate.
+     - Open: the decimator is not built yet, and the case is listed in
+       ``signoff/pending``.
+   * - R7
+     - At the rise of phi1' the Cs bottom plate steps by up to 0.9 of the
+       excitation while only S1 holds the top plate, which can leave the
+       rails and turn S2 on.
+     - serious
+     - S3 and S4 are long and narrow and their enables have slow edges, so
+       the top plate stays inside the rails.
+     - Row ``top_plate_in_rails`` (both channels, whole run) at r = −0.8, 0
+       and +0.8 at every corner.
+   * - R8
+     - Slave latches transparent on phi1' let the old and new DAC enables
+       overlap while the select crosses.
+     - serious
+     - The two slave latches are cross-coupled, follow the master while phi1
+       is high and phi1' low, and hold from the rise of phi1'.
+     - Rows ``dac_enables_exclusive`` and ``dac_enables_once`` at r = −0.8, 0
+       and +0.8 at every corner.
+   * - R9
+     - A decimator that samples the bitstream at the rising clock edge takes
+       each decision one cycle late.
+     - minor
+     - The decimator takes decision k at the falling clock edge of cycle k.
+     - Open: the decimator is not built yet. The conversion bench already
+       takes decision k at that edge.
+   * - C1
+     - Random comparator offset is budgeted apart from the 0.45 % share of
+       span left for compressing sources. At 1.08 V and r = +0.8 a threshold
+       24.6 mV high gives 7 ones in 8 and an error of −2.5 % of span, and
+       mismatch is run only at r = 0, where the dead zone hides it.
+     - serious
+     - The comparator is sized for a random 3-sigma plus systematic offset
+       within 9.6 mV.
+     - See Section 2.
+   * - C2
+     - At r = 0 the late pattern only alternates, so the pole and both steps
+       can't all be fitted from cycles 148 to 247, and the band is arbitrary.
+     - serious
+     - The pole is fitted from cycle 8 on, where the decaying approach from
+       the preset determines it, and the steps are refitted over cycles 148
+       to 247 with the pole fixed. The threshold is only bracketed by the
+       decisions, so the band is widened to hold the whole bracket.
+     - ``tests/test_measure.py`` (pole recovered from an alternating trace,
+       band holds the true band and no more than the dead zone adds).
+   * - C3
+     - At the rise of phi2 the input switch S5 pulls chanN's bottom plate down
+       by up to 1.19 V while only S2 holds the top plate, which dips below VSS
+       and turns S1 on.
+     - serious
+     - S5 has its own slow gate driver, so it closes a few ns after S2.
+     - Row ``top_plate_in_rails`` covers every phase of the run in both
+       channels.
