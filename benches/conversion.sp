@@ -64,7 +64,7 @@ set num_threads=1
 save v(ratio_node) v(vdd) v(en) v(clk) v(bs) v(xdut.p1) v(xdut.p1d) v(xdut.vp) v(xdut.vn) v(xdut.y) v(xdut.yb)
 + v(xdut.dh) v(xdut.dl) v(xdut.xcore.xchp.top) v(xdut.xcore.xchn.top) i(vdd) i(vmp) i(vmn)
 * cycle 248 starts at 970.7 us
-tran 10n 972u 0 50n
+tran 10n 972u 0 40n
 shell python3 $ROOT/scripts/cpu_seconds.py
 
 let ratio = v(ratio_node)

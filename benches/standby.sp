@@ -77,7 +77,7 @@ save v(x1.vdd) i(v.x1.vdd) i(v.x2.vdd) i(v.x3.vdd) i(v.x4.vdd) v(x1.en) v(x2.en)
 + v(x2.xdut.p1) v(x2.xdut.p1d) v(x2.xdut.p2) v(x2.xdut.p3) v(x2.xdut.st) v(x2.xdut.y) v(x2.xdut.yb) v(x2.xdut.dh) v(x2.xdut.dl) v(x2.bs)
 + v(x3.xdut.p1) v(x3.xdut.p1d) v(x3.xdut.p2) v(x3.xdut.p3) v(x3.xdut.st) v(x3.xdut.y) v(x3.xdut.yb) v(x3.xdut.dh) v(x3.xdut.dl) v(x3.bs)
 + v(x4.xdut.p1) v(x4.xdut.p1d) v(x4.xdut.p2) v(x4.xdut.p3) v(x4.xdut.st) v(x4.xdut.y) v(x4.xdut.yb) v(x4.xdut.dh) v(x4.xdut.dl) v(x4.bs)
-tran 10n 106u 0 50n
+tran 10n 106u 0 40n
 shell python3 $ROOT/scripts/cpu_seconds.py
 
 let supply = v(x1.vdd)

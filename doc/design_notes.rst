@@ -12,14 +12,32 @@ monsil design notes
 --------------------------
 
 The first phase generator had 168 transistors. With it the whole modulator ran
-at about 8 Newton iterations per time point and 3.4 ms per iteration, so one
-conversion run of 248 cycles took about 40 minutes of CPU, against 4.6 minutes
-with the phases taken from plain sources (runs of 14 µs at tt, outside CI). The
-phase generator was rewritten with 98 transistors and standard static gates.
-The run still spends most of its time in the phase generator, about 20 minutes
-for 248 cycles, and this is the largest open item of the design.
+at about 8 Newton iterations per time point and 3.4 ms per iteration, 22 s of
+CPU for the first 14 µs at tt, against 3 s with the phases taken from plain
+sources. A 248-cycle run with plain-source phases took 275 s. The phase
+generator was rewritten with 98 transistors and static gates, which brought
+the first 14 µs to 14.5 s. The two blocks together still cost more than the
+sum of their parts, because every time point of either evaluates both, and a
+whole conversion run takes 25 to 40 minutes of CPU. CI can't hold the 26
+conversion runs of the sign-off configuration, so the bench is held to
+10 minutes there and its rows stay pending. This is the largest open item of
+the design.
 
-1.2 Latches that flip in simulation
+1.2 "Timestep too small" in whole-circuit runs
+----------------------------------------------
+
+Whole-circuit runs stop with "timestep too small" at a clock edge or at the
+fall of phi1', at a different cycle in each run (between 39 µs and 730 µs),
+with the trouble reported at CLK, EN or P1. The phase generator alone runs its
+120 µs bench clean with the same drive, and the channels and comparator run a
+whole 1 ms with plain-source phases. Raising ``itl4`` to 40 made the failures
+come earlier, a shunt of 1e12 Ω to every node did not help, and replacing the
+phase generator's capacitors by plain ones did not help. With ``reltol=1e-4``
+and a 40 ns maximum step the standby bench runs clean, while conversion runs
+at tt stopped at 39 µs (40 ns step) and at 730 µs (50 ns step). The cause is not found. Gate charge of
+many PSP devices on one node at steps near 1e-20 s is the leading suspect.
+
+1.3 Latches that flip in simulation
 -----------------------------------
 
 With ngspice's default charge tolerance (10 fC), the truncation-error check
@@ -31,7 +49,7 @@ cycle 1 at tt. Each latch and set-reset node of the phase generator now carries
 whole-circuit decks run at the default tolerance. The phase generator's own
 bench keeps ``chgtol=1e-16`` so that its edge timing is exact.
 
-1.3 Duplicate time points in traces
+1.4 Duplicate time points in traces
 -----------------------------------
 
 Points closer than the printed resolution share one time in a ``wrdata``

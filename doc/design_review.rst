@@ -47,10 +47,12 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - About 40 whole-circuit runs of 1 ms fill six waves on eight cores, and
        a deck without a maximum step runs ten times longer.
      - serious
-     - Every deck sets a maximum step of 40 ns, and every conversion run
-       prints its CPU seconds.
-     - ``cpu_s`` of every conversion and standby run in the sign-off report,
-       and the wall time of the CI run.
+     - Every deck sets a maximum step of 40 ns, and every conversion and
+       standby run prints its CPU seconds.
+     - ``cpu_s`` of every conversion and standby run. Still open: a whole
+       conversion run takes 25 to 40 minutes of CPU, so CI holds each to
+       10 minutes and the conversion rows stay pending (design notes,
+       Section 1).
    * - R4
      - During START both filter states are equal, so a free decision would be
        an exact tie, and a metastable select would half-enable both DAC
@@ -81,9 +83,12 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        rails and turn S2 on.
      - serious
      - S3 and S4 are long and narrow and their enables have slow edges, so
-       the top plate stays inside the rails.
-     - Row ``top_plate_in_rails`` (both channels, whole run) at r = −0.8, 0
-       and +0.8 at every corner.
+       the top plate stays inside the rails. S1 is about twice as strong as
+       S3 and S4 at the rails, not four times.
+     - Channel bench (``top_min_v`` and ``top_max_v`` at every corner); row
+       ``top_plate_in_rails`` (both channels, whole run) at r = −0.8, 0 and
+       +0.8 at every corner, pending while the conversion runs do not finish
+       in CI.
    * - R8
      - Slave latches transparent on phi1' let the old and new DAC enables
        overlap while the select crosses.
@@ -105,9 +110,11 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        24.6 mV high gives 7 ones in 8 and an error of −2.5 % of span, and
        mismatch is run only at r = 0, where the dead zone hides it.
      - serious
-     - The comparator is sized for a random 3-sigma plus systematic offset
-       within 9.6 mV.
-     - See Section 2.
+     - Open. The comparator must hold its random 3-sigma plus systematic
+       offset within 9.6 mV. Its bench meets the systematic part, but
+       fixed-seed mismatch samples exceed ±8 mV (design notes, Section 5.4).
+     - Mismatch runs at r = −0.8 and +0.8 are listed as not built in
+       ``signoff/pending`` (``full_scale_mismatch``).
    * - C2
      - At r = 0 the late pattern only alternates, so the pole and both steps
        can't all be fitted from cycles 148 to 247, and the band is arbitrary.
@@ -123,6 +130,9 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        by up to 1.19 V while only S2 holds the top plate, which dips below VSS
        and turns S1 on.
      - serious
-     - S5 has its own slow gate driver, so it closes a few ns after S2.
-     - Row ``top_plate_in_rails`` covers every phase of the run in both
-       channels.
+     - S5 has its own slow gate driver, so it closes a few ns after S2 and
+       opens after it.
+     - Channel bench (top plate within the rails at tt, slow and fast, at
+       inputs of 0.1 and 0.9 of VDD); row ``top_plate_in_rails`` covers every
+       phase of the whole run in both channels, and is pending while the
+       conversion runs do not finish in CI.
