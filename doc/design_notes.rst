@@ -26,16 +26,17 @@ the design.
 1.2 "Timestep too small" in whole-circuit runs
 ----------------------------------------------
 
-Whole-circuit runs stop with "timestep too small" at a clock edge or at the
-fall of phi1', at a different cycle in each run (between 39 µs and 730 µs),
-with the trouble reported at CLK, EN or P1. The phase generator alone runs its
-120 µs bench clean with the same drive, and the channels and comparator run a
-whole 1 ms with plain-source phases. Raising ``itl4`` to 40 made the failures
-come earlier, a shunt of 1e12 Ω to every node did not help, and replacing the
-phase generator's capacitors by plain ones did not help. With ``reltol=1e-4``
-and a 40 ns maximum step the standby bench runs clean, while conversion runs
-at tt stopped at 39 µs (40 ns step) and at 730 µs (50 ns step). The cause is not found. Gate charge of
-many PSP devices on one node at steps near 1e-20 s is the leading suspect.
+Whole-circuit runs stop with "timestep too small" at a different cycle in
+each run, between 39 µs and 730 µs, with the trouble reported at CLK, EN or
+P1. The parts run clean on their own: the phase generator alone ran 1 ms at
+tt with the same CLK and EN drive, and the channels, comparator and header ran
+a whole 1 ms with plain-source phases. Only the combination fails. Raising
+``itl4`` to 40 made the failures come earlier, a shunt of 1e12 Ω to every node
+did not help, plain capacitors in place of the phase generator's cap_cmim did
+not help, and 0.5 pF on the CLK and EN pins moved the stop from 39 µs to
+184 µs at ``reltol=1e-3``. With ``reltol=1e-4`` and a 40 ns maximum step the
+standby bench runs clean, while conversion runs at tt stopped at 39 µs (40 ns
+step) and at 730 µs (50 ns step). The cause is not found.
 
 1.3 Latches that flip in simulation
 -----------------------------------

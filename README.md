@@ -32,7 +32,7 @@ The table below gives the whole-circuit figures that exist.
 |---|---|---|---|---|---|
 | standby current, worst of four EN drops (nA) | | | 39.6 | ≤ 50 | `make standby`, schematic |
 | logic nodes at mid-rail in standby | | | 0 | 0 | `make standby`, schematic |
-| whole-circuit conversion run | stops | not run | not run | 248 cycles | `make conversion`, schematic |
+| whole-circuit conversion run, 248 cycles | does not finish | does not finish | does not finish | finishes | `signoff run` in CI, schematic |
 
 The block benches give the figures below, each from `make bench BENCH=<block> CORNER=<corner>` on the schematic.
 
