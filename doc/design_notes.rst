@@ -178,3 +178,20 @@ device draws about 18 nA of gate current from its C0 plate (2 nA at tt). Equal
 currents only shift the common mode, but their difference acts as an extra
 leak of the filter. This is open until the whole circuit runs at the fast
 corner.
+
+6 Whole circuit
+===============
+
+6.1 Top plate below VSS at the rise of phi2
+-------------------------------------------
+
+One whole-circuit run at tt and r = 0 finished outside CI, with 0.5 pF added on
+the CLK and EN pins of a copy of the conversion bench and ``reltol=1e-4``
+(2475 s of CPU). It read a transfer error of 0 % of span, a wake-up of 0 cycles
+and 389 nW of active power, but both Cs top plates fell to −0.43 V about 180 ns
+after the clock fall, at the rise of phi2, in 34 of 248 cycles, and the fitted
+pole was 0.9925 against 30/31. The channel bench, with its 5 ns phase edges,
+kept the top plate inside the rails, so S5 still closes too early against S2
+with the phase generator's own edges. The run also saw both DAC enables above
+VDD/2 at three instants. Both are open and covered by the rows
+``top_plate_in_rails`` and ``dac_enables_exclusive``.
