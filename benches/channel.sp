@@ -202,7 +202,6 @@ if res2 > res1
 end
 print settle_mv
 
-rusage time > rusage.txt
-shell sed -e s/^Total.analysis.time..seconds./cpu_s/ rusage.txt
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

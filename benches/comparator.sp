@@ -236,6 +236,6 @@ echo "force_bad = $&forcebad"
 echo "decision_flips = $&flips"
 echo "active_nw = $&active_nw"
 echo "idle_na = $&idle_na"
-rusage time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -56,7 +56,6 @@ let ileak   = mean(vdd#branch[floor(32e-6/tgrid),floor(42e-6/tgrid)])
 let leak_na = -1e9*ileak
 print leak_na
 
-rusage time > rusage.txt
-shell sed -e s/^Total.analysis.time..seconds./cpu_s/ rusage.txt
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

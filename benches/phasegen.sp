@@ -372,6 +372,6 @@ echo "active_nw = $&active_nw"
 echo "idle_na = $&idle_na"
 echo "idle_offset_mv = $&idle_offset_mv"
 echo "missing_events = $&missing"
-rusage time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end
