@@ -5,6 +5,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/monsil.toml
 CORNER  ?= tt
+RATIO   ?= 0.0
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
 .PHONY: setup test conversion standby bench signoff clean
@@ -27,16 +28,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 #-------------------------------------------------------------------------------
-# Benches, one corner at a time (CORNER=tt, slow or fast)
+# Benches, one corner at a time (CORNER=tt, slow or fast, RATIO for conversion)
 #-------------------------------------------------------------------------------
 conversion: setup
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --at ratio=$(RATIO) --samples 0
 
 standby: setup
-	signoff sim $(CONFIG) standby --corner fast
+	signoff sim $(CONFIG) standby --corner fast --samples 0
 
 bench: setup
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 #-------------------------------------------------------------------------------
 # Sign-off of every configuration

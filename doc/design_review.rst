@@ -10,7 +10,8 @@ monsil design review findings
 
 The plan of the modulator was reviewed before design work, and a second
 reading added three cases. Each row below gives the failing case, its
-severity, the fix and the test or run that covers it. The rows named in
+severity, the fix and the test or run that covers it. Rows W1 to W8 come from
+the review of the first cut of the whole circuit. The rows named in
 the last column are rows of ``signoff/monsil.toml`` and its locked limits.
 
 .. list-table::
@@ -49,10 +50,9 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - serious
      - Every deck sets a maximum step of 40 ns, and every conversion and
        standby run prints its CPU seconds.
-     - ``cpu_s`` of every conversion and standby run. Still open: a whole
-       conversion run takes 25 to 40 minutes of CPU, so CI holds each to
-       10 minutes and the conversion rows stay pending (design notes,
-       Section 1).
+     - ``cpu_s`` of every conversion and standby run. A conversion run takes
+       about 24 minutes of CPU at each corner, against an aim of about 4
+       (finding W1, design notes, Section 1.1).
    * - R4
      - During START both filter states are equal, so a free decision would be
        an exact tie, and a metastable select would half-enable both DAC
@@ -82,19 +82,20 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        excitation while only S1 holds the top plate, which can leave the
        rails and turn S2 on.
      - serious
-     - S3 and S4 are long and narrow and their enables have slow edges, so
-       the top plate stays inside the rails. S1 is about twice as strong as
-       S3 and S4 at the rails, not four times.
+     - S3 and S4 are long and narrow, and their enables follow the phi1'
+       ramp, so the top plate stays inside the rails. S1 has about twelve
+       times their conductance.
      - Channel bench (``top_min_v`` and ``top_max_v`` at every corner); row
        ``top_plate_in_rails`` (both channels, whole run) at r = −0.8, 0 and
-       +0.8 at every corner, pending while the conversion runs do not finish
-       in CI.
+       +0.8 at every corner.
    * - R8
      - Slave latches transparent on phi1' let the old and new DAC enables
        overlap while the select crosses.
      - serious
-     - The two slave latches are cross-coupled, follow the master while phi1
-       is high and phi1' low, and hold from the rise of phi1'.
+     - The slave latch takes the decision while phi1 is high and holds it
+       through phi3. The select and its own inverse steer the phi1' ramp onto
+       one pair of enables through transmission gates and hold the other pair
+       off, so both can't be high together.
      - Rows ``dac_enables_exclusive`` and ``dac_enables_once`` at r = −0.8, 0
        and +0.8 at every corner.
    * - R9
@@ -130,9 +131,69 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        by up to 1.19 V while only S2 holds the top plate, which dips below VSS
        and turns S1 on.
      - serious
-     - S5 has its own slow gate driver, so it closes a few ns after S2 and
-       opens after it.
+     - S5 runs on phi2', which the phase generator delays from phi2 on both
+       edges (finding W2).
      - Channel bench (top plate within the rails at tt, slow and fast, at
        inputs of 0.1 and 0.9 of VDD); row ``top_plate_in_rails`` covers every
-       phase of the whole run in both channels, and is pending while the
-       conversion runs do not finish in CI.
+       phase of the whole run in both channels.
+   * - W1
+     - No whole-circuit conversion run finished in CI. Runs stopped with
+       "timestep too small" at a cycle that moved with every change of
+       netlist or options.
+     - fatal
+     - phi1' became a pair of ramps that only drive switch gates, and every
+       stage that senses a slow ramp has a slow edge of its own. Open: three
+       of the ten nominal runs still stop, where a starved comparator latch
+       regenerates slowly (tt) and at the start of phi3 (slow), and a run
+       takes about 24 minutes of CPU against an aim of about 4 (design
+       notes, Sections 1.1 to 1.3).
+     - Every conversion run of ``signoff/monsil.toml``, with ``cpu_s``.
+   * - W2
+     - Both Cs top plates fell to −0.43 V at the phi2 rise, because S5 closed
+       before S2.
+     - serious
+     - S5 runs on phi2', delayed from phi2 on both edges, and phi1 waits for
+       phi2' to fall.
+     - Phase generator bench (least phi2-to-phi2' lag at both edges, at least
+       5 ns); row ``top_plate_in_rails`` at three ratios and three corners.
+   * - W3
+     - Both DAC enables of a channel were above VDD/2 at three instants.
+     - serious
+     - Enables steered by transmission gates from the select and its own
+       inverse, exclusive by construction (finding R8).
+     - Rows ``dac_enables_exclusive`` and ``dac_enables_once`` at three
+       ratios and three corners.
+   * - W4
+     - The fitted pole read 0.9925 against 30/31.
+     - serious
+     - The conversion bench prints its fitted pole. The conversion run at tt
+       and r = 0 fits 0.9657 against 0.9668 in the channel bench. Open: the
+       channel bench with the comparator's input devices on C0 is not built.
+     - ``pole`` of every conversion run. At fast and r = −0.8 it reads
+       0.9326 (finding W7).
+   * - W5
+     - Mismatch samples put the comparator's offset beyond ±8 mV.
+     - serious
+     - Open. The comparator's devices are not yet sized for matching.
+     - Listed in ``signoff/pending`` (``full_scale_mismatch``).
+   * - W6
+     - 25 fF latch capacitors in the phase generator.
+     - minor
+     - Kept, with a comment that says what they are for (design notes,
+       Section 1.4).
+     - Design note.
+   * - W7
+     - Gate current of the comparator's NMOS input devices leaks C0 at the
+       fast corner.
+     - fatal
+     - Open. The input devices are not yet sized for gate current.
+     - Row ``transfer_error`` at r = −0.8 at the fast corner reads +2.5 % of
+       span, listed in ``signoff/pending``.
+   * - W8
+     - An agreement bench of five transistor runs in series exceeds the time
+       limit of one run.
+     - serious
+     - The locked row ``model_agreement`` runs at five ratios, one
+       transistor run and its model run each.
+     - Open: the model is not built, and the row is listed in
+       ``signoff/pending``.

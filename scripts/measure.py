@@ -19,6 +19,7 @@ import sys
 
 import numpy as np
 
+FIRST_FREE = 2
 FIRST_DECISION = 48
 LAST_DECISION = 247
 POWER_CYCLES = (100, 200)
@@ -176,7 +177,7 @@ def fit_loop(states, bits):
 
 def threshold_bracket(states, bits):
     """Highest state decided 0 and lowest decided 1, from cycle 2 on; the threshold lies between."""
-    states, bits = np.asarray(states[2:]), np.asarray(bits[2:])
+    states, bits = np.asarray(states[FIRST_FREE:]), np.asarray(bits[FIRST_FREE:])
     return states[bits == 0].max(), states[bits == 1].min()
 
 
@@ -319,7 +320,7 @@ def switch_figures(trace, vdd, starts, bits):
         "dac_overlap": int(both),
         "dac_extra_rises": extra,
         "top_excursion_mv": max(excursion, 0.0) * 1e3,
-        "forced_ones": int(bits[0] + bits[1]),
+        "forced_ones": int(np.sum(bits[:FIRST_FREE])),
     }
 
 

@@ -1,164 +1,138 @@
 *-------------------------------------------------------------------------------
 * comparator.spice   dynamic latch comparator with slave latches
 *-------------------------------------------------------------------------------
-.subckt comparator VP VN P1 P1B P1D P1DB P3 P3B ST EN Y YB DH DHB DL DLB BS VDD VSS
+.subckt comparator VP VN P1 P1B P1D P1DB P3 P3B ST STB Y YB DH DHB DL DLB BS VDD VSS
 
 *-------------------------------------------------------------------------------
-* Master latch
+* Gating
 *-------------------------------------------------------------------------------
-* input devices, OUTP side sees VN and OUTN side sees VP on both rails
-xinnp       ndrp    VN      VSS     VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-xinnn       ndrn    VP      VSS     VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-xinpp       pdrp    VN      phead   VDD  sg13_lv_pmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-xinpn       pdrn    VP      phead   VDD  sg13_lv_pmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-
-* The PMOS input sources hang from a header that opens in standby. Near the
-* low end of the common mode the input gates would otherwise tunnel about
-* 2 nA each from VDD at the fast corner.
-xheader     phead   enb     VDD     VDD  sg13_lv_pmos w=4u    l=0.5u  ng=2  $ cuts input gate tunnelling
-
-* The gating devices sit between the input devices and the latch, so the large
-* input channels stay off the latch while it resets. Otherwise the reset level
-* follows the input common mode toward one rail.
-xgatenp     nsrcp   P1      ndrp    VSS  sg13_lv_nmos w=2u    l=0.13u  $ short, low on-resistance
-xgatenn     nsrcn   P1      ndrn    VSS  sg13_lv_nmos w=2u    l=0.13u  $ short, low on-resistance
-xgatepp     psrcp   P1B     pdrp    VDD  sg13_lv_pmos w=2u    l=0.5u   $ long PMOS leaks less
-xgatepn     psrcn   P1B     pdrn    VDD  sg13_lv_pmos w=2u    l=0.5u   $ long PMOS leaks less
-
-* cross-coupled pair
-xlatnp      outp    outn    nsrcp   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
-xlatnn      outn    outp    nsrcn   VSS  sg13_lv_nmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
-xlatpp      outp    outn    psrcp   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
-xlatpn      outn    outp    psrcn   VDD  sg13_lv_pmos w=2u    l=0.5u  ng=2  $ speed and output load against matching
-
-* Weak restore devices bypass each input device once the pair has tipped. Near
-* either rail one input pair is off, and without them the losing (or winning)
-* output would hang at mid-rail. They are kept weak so that they carry little
-* current while both outputs still sit at the reset level.
-xrstnp      ndrp    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ weak
-xrstnn      ndrn    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ weak
-xrstpp      pdrp    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ weak
-xrstpn      pdrn    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ weak
-
-* The matching clamps take each input drain on the other side to its rail as
-* well, so both sides end every decision in the same state. Near a rail the
-* weak input pair cannot do it, and the drains it leaves behind would kick
-* the C0 plates unequally through the input gate overlap.
-xclpnp      ndrp    outp    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ as the restore
-xclpnn      ndrn    outn    VSS     VSS  sg13_lv_nmos w=0.15u l=1u  $ as the restore
-xclppp      pdrp    outp    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ as the restore
-xclppn      pdrn    outn    phead   VDD  sg13_lv_pmos w=0.15u l=1u  $ as the restore
-
-* Reset on phi3 shorts the outputs, so they share their charge and meet near
-* mid-rail, where both input pairs have gain at the next phi1.
-xeqn        outp    P3      outn    VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ short, leaks least
-xeqp        outp    P3B     outn    VDD  sg13_lv_pmos w=0.5u  l=0.3u  $ 1.6 us to settle
-
-* The losing side leaves its source node floating at whatever level it reached,
-* so the source nodes are shorted as well to avoid a memory of the last decision.
-xeqsn       nsrcp   P3      nsrcn   VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ short, leaks least
-xeqsp       psrcp   P3B     psrcn   VDD  sg13_lv_pmos w=0.5u  l=0.3u  $ 1.6 us to settle
-
-* Standby parks both outputs low. With an output high, the gate of the
-* opposite NMOS latch device would tunnel several nA at the fast corner.
-xparkp      outp    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum gate area
-xparkn      outn    enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ minimum gate area
+* Both latches evaluate while phi1 is high and START low. tailn switches the
+* NMOS latch, tailp its complement switches the PMOS latch.
+xtn1     tailn   P1B     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xtn2     tailn   ST      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xtp1     tsp     ST      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xtp2     tailn   P1B     tsp     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xtin     tailp   tailn   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xtip     tailp   tailn   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
 *-------------------------------------------------------------------------------
-* Control
+* NMOS-input latch, precharged high on phi3
 *-------------------------------------------------------------------------------
-* Logic NMOS use the minimum length, which leaks least in this kit at 70 C
-* (about 1 nA/um against 8 nA/um at 0.5 um). Logic PMOS use 0.3 um or more.
-* enable inverse
-xenbn       enb     EN      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xenbp       enb     EN      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.5u
+* The input common mode runs from 0.1 to 0.9 of the excitation, and at 1.08 V
+* no single stack of an input pair and a latch pair has headroom over all of
+* it. The NMOS latch decides in the upper part, the PMOS latch in the lower,
+* and both in between. Each rests at its own rail, where it reads undecided,
+* so neither drives the slaves until it has tipped.
+xnia     nxa     VP      nt      VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
+xnib     nxb     VN      nt      VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
+xnt      nt      tailn   VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u  $ gating device, short against standby leakage
+xnla     na      nb      nxa     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
+xnlb     nb      na      nxb     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
+xnpa     na      nb      VDD     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
+xnpb     nb      na      VDD     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
+xnra     na      P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xnrb     nb      P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xnrxa    nxa     P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xnrxb    nxb     P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
 
-* forceb = not (ST or not EN)
-xfbn1       forceb  ST      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xfbn2       forceb  enb     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xfbp1       fbmid   ST      VDD     VDD  sg13_lv_pmos w=1u    l=0.5u
-xfbp2       forceb  enb     fbmid   VDD  sg13_lv_pmos w=1u    l=0.5u
-xfn         force   forceb  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xfp         force   forceb  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.5u
-
-* sample = P1 and not P1D and not force
-xsmn1       sample  P1B     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsmn2       sample  P1D     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsmn3       sample  force   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsmp1       smid1   force   VDD     VDD  sg13_lv_pmos w=1.5u  l=0.5u
-xsmp2       smid2   P1D     smid1   VDD  sg13_lv_pmos w=1.5u  l=0.5u
-xsmp3       sample  P1B     smid2   VDD  sg13_lv_pmos w=1.5u  l=0.5u
+*-------------------------------------------------------------------------------
+* PMOS-input latch, discharged low on phi3
+*-------------------------------------------------------------------------------
+xpia     pya     VN      pt      VDD  sg13_lv_pmos w=4u    l=0.75u ng=2  $ Pelgrom area for offset
+xpib     pyb     VP      pt      VDD  sg13_lv_pmos w=4u    l=0.75u ng=2  $ Pelgrom area for offset
+xpt      pt      tailp   VDD     VDD  sg13_lv_pmos w=2u    l=0.5u  $ gating device
+xpla     pa      pb      pya     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
+xplb     pb      pa      pyb     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
+xpna     pa      pb      VSS     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
+xpnb     pb      pa      VSS     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
+xpra     pa      P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xprb     pb      P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xprya    pya     P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xpryb    pyb     P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 *-------------------------------------------------------------------------------
 * Slave latches
 *-------------------------------------------------------------------------------
-* The master outputs are gated by sample and buffered before they reach the
-* slaves. Both gates rest the same way whatever the last decision was, so the
-* load on the master carries no memory of it.
-xsetn1      setb    sample  sn1     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsetn2      sn1     outp    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsetp1      setb    sample  VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xsetp2      setb    outp    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xsetin      set     setb    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsetip      set     setb    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+* VP above VN pulls na low in the NMOS latch and pa high in the PMOS latch.
+* set = not na or (pa and nb), rst = not nb or (pb and na): the NMOS latch
+* decides wherever it has tipped, and the PMOS latch only where the NMOS latch
+* rests, so the two can never set and reset together. At rest every gate
+* here sits in the same state whatever the last decision was, so the latch
+* outputs see no load that remembers it.
+xg1n1    g1      pa      g1n     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xg1n2    g1n     nb      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xg1p1    g1      pa      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xg1p2    g1      nb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xg2n1    g2      pb      g2n     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xg2n2    g2n     na      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xg2p1    g2      pb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xg2p2    g2      na      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xsetn1   set     na      setn    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xsetn2   setn    g1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xsetp1   set     na      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xsetp2   set     g1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xrstn1   rst     nb      rstn    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xrstn2   rstn    g2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xrstp1   rst     nb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xrstp2   rst     g2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
-xrsetn1     resetb  sample  rn1     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xrsetn2     rn1     outn    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xrsetp1     resetb  sample  VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xrsetp2     resetb  outn    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xrsetin     reset   resetb  VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xrsetip     reset   resetb  VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-
-* Y = not (reset or YB)
-xyn1        Y       reset   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xyn2        Y       YB      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xyp1        yp1     reset   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xyp2        Y       YB      yp1     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-
-* YB = not (set or Y or force), force clears YB and so sets Y
-xybn1       YB      set     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xybn2       YB      Y       VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xybn3       YB      force   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xybp1       ybp1    force   VDD     VDD  sg13_lv_pmos w=0.9u  l=0.3u
-xybp2       ybp2    set     ybp1    VDD  sg13_lv_pmos w=0.9u  l=0.3u
-xybp3       YB      Y       ybp2    VDD  sg13_lv_pmos w=0.9u  l=0.3u
+* Cross-coupled NOR pair: Y = not (rst or YB), YB = not (set or Y or ST).
+* START clears YB and so sets Y.
+xyn1     Y       rst     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xyn2     Y       YB      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xyp1     yp1     rst     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xyp2     Y       YB      yp1     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xybn1    YB      set     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xybn2    YB      Y       VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xybn3    YB      ST      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xybp1    ybp1    set     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xybp2    ybp2    Y       ybp1    VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xybp3    YB      ST      ybp2    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
 *-------------------------------------------------------------------------------
 * DAC enables and bitstream
 *-------------------------------------------------------------------------------
-* DHB = not (P1D and Y and EN), EN drops both enables at once in standby
-xdhn1       DHB     P1D     dh1     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdhn2       dh1     Y       dh2     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdhn3       dh2     EN      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdhp1       DHB     P1D     VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
-xdhp2       DHB     Y       VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
-xdhp3       DHB     EN      VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
+* The select steers the phi1' ramps onto one enable pair and holds the other
+* pair off. Every steering gate is driven by Y and its own inverse, never by
+* YB, which falls together with Y in the slaves' forbidden state, so DH and DL
+* are exclusive by construction. Each DAC switch turns on over t_d. Both
+* latches have decided long before the ramps reach a threshold, and the slaves
+* hold until phi3.
+xyin     ynot    Y       VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xyip     ynot    Y       VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
-* A long, narrow PMOS slows the rising enable edge to a few ns on purpose,
-* which eases the step that the DAC switches put on the channel top plates.
-* The NMOS stays short, since its gate is high in standby and a larger gate
-* would tunnel.
-xdhin       DH      DHB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xdhip       DH      DHB     VDD     VDD  sg13_lv_pmos w=0.15u l=1u
+xdhtn    DH      Y       P1D     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdhtp    DH      ynot    P1D     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdhof    DH      ynot    VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xdhbtn   DHB     Y       P1DB    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdhbtp   DHB     ynot    P1DB    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdhbof   DHB     Y       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
-xdln1       DLB     P1D     dl1     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdln2       dl1     YB      dl2     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdln3       dl2     EN      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdlp1       DLB     P1D     VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
-xdlp2       DLB     YB      VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
-xdlp3       DLB     EN      VDD     VDD  sg13_lv_pmos w=0.3u  l=1u
-xdlin       DL      DLB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xdlip       DL      DLB     VDD     VDD  sg13_lv_pmos w=0.15u l=1u
+xdltn    DL      ynot    P1D     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdltp    DL      Y       P1D     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdlof    DL      Y       VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xdlbtn   DLB     ynot    P1DB    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdlbtp   DLB     Y       P1DB    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdlbof   DLB     ynot    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
 * bitstream buffer
-xbufn       BS      YB      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xbufp       BS      YB      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+xbufn    BS      ynot    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xbufp    BS      ynot    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
 *-------------------------------------------------------------------------------
 * Estimated wire loads
 *-------------------------------------------------------------------------------
-xwop        outp    VSS  cparasitic c=2f
-xwon        outn    VSS  cparasitic c=2f
-xwy         Y       VSS  cparasitic c=1f
-xwyb        YB      VSS  cparasitic c=1f
+xwna     na      VSS  cparasitic c=2f
+xwnb     nb      VSS  cparasitic c=2f
+xwpa     pa      VSS  cparasitic c=2f
+xwpb     pb      VSS  cparasitic c=2f
+xwy      Y       VSS  cparasitic c=1f
+xwyb     YB      VSS  cparasitic c=1f
+
+* These capacitors are for the simulator. A slave node of a few fF is
+* invisible to ngspice's step control at its default charge tolerance, and a
+* long step can land on the latch's other state. 25 fF makes such a flip a
+* truncation error that ngspice rejects. They cost about 18 nW.
+xcy      Y       VSS  cap_cmim w=4u l=4u
+xcyb     YB      VSS  cap_cmim w=4u l=4u
 .ends comparator

@@ -4,8 +4,8 @@
 .subckt monsil VDD VSS CLK EN BT BTS BB INP INN BS
 
 xhdr   EN BT VDD VSS header
-xpg    CLK EN P1 P1B P1D P1DB P2 P2B P3 P3B ST STB VDD VSS phasegen
-xcore  INP INN BTS BB VP VN P1 P1B P1D P1DB P2 P2B P3 P3B ST STB EN Y YB DH DL BS
+xpg    CLK EN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B ST STB VDD VSS phasegen
+xcore  INP INN BTS BB VP VN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B ST STB Y YB DH DL BS
 +      VDD VSS core
 
 * estimated wire loads of the clock and enable routes

@@ -1,178 +1,148 @@
 *-------------------------------------------------------------------------------
 * phasegen.spice   non-overlapping clock phases for the modulator
 *-------------------------------------------------------------------------------
-.subckt phasegen CLK EN P1 P1B P1D P1DB P2 P2B P3 P3B ST STB VDD VSS
+.subckt phasegen CLK EN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B ST STB VDD VSS
 
 * Standby leakage sets the lengths. In this kit a longer NMOS leaks more (its
-* threshold falls with length), so logic NMOS stay at the minimum length, and
-* PMOS get L = 0.3u, which cuts their off current threefold at ff, 70 C.
+* threshold falls with length), so an NMOS that is off in standby stays at the
+* minimum length or sits in a stack, and logic PMOS get L = 0.3u.
 
 *-------------------------------------------------------------------------------
-* Enable latch and gated clock
+* Gated clock
 *-------------------------------------------------------------------------------
-xclkin   clkb   CLK    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xclkip   clkb   CLK    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xenin    enb    EN     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xenip    enb    EN     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-
-* transparent while CLK is low
-xlatn    EN     clkb   lm     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xlatp    EN     CLK    lm     VDD  sg13_lv_pmos w=0.45u l=0.3u
-xlmin    lmb    lm     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xlmip    lmb    lm     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xenln    enl    lmb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xenlp    enl    lmb    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xlfbn    enl    CLK    lm     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xlfbp    enl    clkb   lm     VDD  sg13_lv_pmos w=0.45u l=0.3u
-
-* EN itself also gates the clock, so EN low stops every phase at once
-xckn1    ckb    CLK    ckn1   VSS  sg13_lv_nmos w=0.45u l=0.13u
-xckn2    ckn1   enl    ckn2   VSS  sg13_lv_nmos w=0.45u l=0.13u
-xckn3    ckn2   EN     VSS    VSS  sg13_lv_nmos w=0.45u l=0.13u
-xckp1    ckb    CLK    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xckp2    ckb    enl    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xckp3    ckb    EN     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xckin    ck     ckb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xckip    ck     ckb    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
+* EN is taken while CLK is low (see the datasheet), so a plain gate starts and
+* stops the clock on whole high halves.
+xckn1    ckb    CLK    ckn    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xckn2    ckn    EN     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xckp1    ckb    CLK    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xckp2    ckb    EN     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
 *-------------------------------------------------------------------------------
 * phi1
 *-------------------------------------------------------------------------------
-* p1n = ck and not P2. The long pull-up and its capacitor hold P1 back a few ns
-* after P2 has fallen, which is the non-overlap time.
+* p1n = ck and not phi2'. The long pull-up and its capacitor hold phi1 back
+* after phi2' has fallen, the non-overlap time. Slow edges come from long PMOS
+* alone, because a long NMOS leaks more in standby.
 xp1n1    p1n    ckb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp1n2    p1n    P2     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp1p1    p1s    ckb    VDD    VDD  sg13_lv_pmos w=0.15u l=2u
-xp1p2    p1n    P2     p1s    VDD  sg13_lv_pmos w=0.15u l=2u
+xp1n2    p1n    P2D    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp1p1    p1s    ckb    VDD    VDD  sg13_lv_pmos w=0.15u l=1u
+xp1p2    p1n    P2D    p1s    VDD  sg13_lv_pmos w=0.15u l=1u
 xp1c     p1n    VSS    cap_cmim w=4u l=4u
 
-* a weak PMOS in the first stage keeps the crowbar current of the slow edge small
-xp1xn    p1x    p1n    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
-xp1xp    p1x    p1n    VDD    VDD  sg13_lv_pmos w=0.15u l=0.5u
-xp1yn    p1y    p1x    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp1yp    p1y    p1x    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xp1bn    P1B    p1y    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-xp1bp    P1B    p1y    VDD    VDD  sg13_lv_pmos w=0.8u  l=0.3u
+* P1B takes the slow edge, so its own edge is kept slow too, a few ns on its
+* wire and gates. The simulator then shortens its steps as the edge begins.
+* A fast stage right behind a ramp switches inside one long step, where
+* Newton, with no voltage limiting in the kit's MOS model, can diverge. It
+* also keeps the crowbar current of the slow edge low.
+xp1bn    P1B    p1n    VSS    VSS  sg13_lv_nmos w=0.15u l=0.5u
+xp1bp    P1B    p1n    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.5u
 xp1on    P1     P1B    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 xp1op    P1     P1B    VDD    VDD  sg13_lv_pmos w=0.8u  l=0.3u
 
 *-------------------------------------------------------------------------------
-* phi1' delay
+* phi1'
 *-------------------------------------------------------------------------------
-* A starved inverter ramps its capacitor over t_d on both edges. The sense
-* inverter is long so that its crowbar current during the ramp stays small.
-xd1p1    r1p    P1     VDD    VDD  sg13_lv_pmos w=0.15u l=5u
-xd1p2    r1     P1     r1p    VDD  sg13_lv_pmos w=0.15u l=5u
-xd1n1    r1     P1     r1n1   VSS  sg13_lv_nmos w=0.15u l=10u
-xd1n2    r1n1   P1     r1n2   VSS  sg13_lv_nmos w=0.15u l=10u
-xd1n3    r1n2   P1     VSS    VSS  sg13_lv_nmos w=0.15u l=10u
-xd1c     r1     VSS    cap_cmim w=10u l=10u
-xs1n     d1     r1     VSS    VSS  sg13_lv_nmos w=0.15u l=2u
-xs1p     d1     r1     VDD    VDD  sg13_lv_pmos w=0.3u  l=2u
-
-* two small stages sharpen the sense output before the drivers
-xe1n     e1     d1     VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
-xe1p     e1     d1     VDD    VDD  sg13_lv_pmos w=0.15u l=0.5u
-xe2n     e2     e1     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xe2p     e2     e1     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xp1dbn   P1DB   e2     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp1dbp   P1DB   e2     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.3u
-xp1don   P1D    P1DB   VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp1dop   P1D    P1DB   VDD    VDD  sg13_lv_pmos w=0.5u  l=0.3u
+* phi1' and its complement are ramps, not logic edges. Each comes from a
+* starved device on a capacitor, rises (falls) over t_d after phi1 rises and
+* returns at once when phi1 falls. They only drive switch gates, through the
+* DAC steering of the comparator, and gates whose output the clock already
+* holds, so no logic stage senses a slow edge. Such a stage would put the
+* simulator's Newton steps through its whole gain at an unknown time.
+xd1p     P1D    P1B    VDD    VDD  sg13_lv_pmos w=0.4u  l=10u  $ starved, sets t_d
+xd1n     P1D    P1B    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xd1c     P1D    VSS    cap_cmim w=14u l=14u
+xd2n     P1DB   P1     VSS    VSS  sg13_lv_nmos w=0.15u l=10u  $ starved, sets t_d
+xd2p     P1DB   P1     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xd2c     P1DB   VSS    cap_cmim w=18u l=18u
 
 *-------------------------------------------------------------------------------
 * phi2
 *-------------------------------------------------------------------------------
-* p2n = not ck and not P1D and EN, with the same slow pull-up as phi1
-xp2n1    p2n    ck     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp2n2    p2n    P1D    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp2n3    p2n    enb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp2p1    p2s1   enb    VDD    VDD  sg13_lv_pmos w=0.3u  l=1u
-xp2p2    p2s2   P1D    p2s1   VDD  sg13_lv_pmos w=0.3u  l=1u
-xp2p3    p2n    ck     p2s2   VDD  sg13_lv_pmos w=0.3u  l=1u
-xp2c     p2n    VSS    cap_cmim w=7u l=7u
+* p2f = not (not ck and not phi1'), then a slow rise as for phi1. P1DB only
+* ramps while ckb holds p2f high. With EN low the clock is held low, so phi2
+* and phi2' stay high in standby and every plate of the channels rests on a
+* driven node.
+xp2fn1   p2f    ckb    p2fn   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp2fn2   p2fn   P1DB     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp2fp1   p2f    ckb    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xp2fp2   p2f    P1DB     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xp2nn    p2n    p2f    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp2np    p2n    p2f    VDD    VDD  sg13_lv_pmos w=0.15u l=2u
+xp2c     p2n    VSS    cap_cmim w=4u l=4u
 
-* a weak PMOS in the first stage keeps the crowbar current of the slow edge small
-xp2xn    p2x    p2n    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
-xp2xp    p2x    p2n    VDD    VDD  sg13_lv_pmos w=0.15u l=0.5u
-xp2yn    p2y    p2x    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp2yp    p2y    p2x    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xp2bn    P2B    p2y    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-xp2bp    P2B    p2y    VDD    VDD  sg13_lv_pmos w=0.8u  l=0.3u
+* slow stage behind the ramp, as for P1B
+xp2bn    P2B    p2n    VSS    VSS  sg13_lv_nmos w=0.15u l=0.5u
+xp2bp    P2B    p2n    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.5u
 xp2on    P2     P2B    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 xp2op    P2     P2B    VDD    VDD  sg13_lv_pmos w=0.8u  l=0.3u
 
 *-------------------------------------------------------------------------------
+* phi2'
+*-------------------------------------------------------------------------------
+* Two slow-rise inverters in turn delay phi2 on both edges: r2a rises late
+* after phi2 falls, r2b rises late after phi2 rises.
+xr2an    r2a    P2     VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xr2ap    r2a    P2     VDD    VDD  sg13_lv_pmos w=0.15u l=2u
+xr2ac    r2a    VSS    cap_cmim w=4u l=4u
+xr2bn    r2b    r2a    VSS    VSS  sg13_lv_nmos w=0.15u l=0.5u
+xr2bp    r2b    r2a    VDD    VDD  sg13_lv_pmos w=0.15u l=2u
+xr2bc    r2b    VSS    cap_cmim w=4u l=4u
+
+* slow stage behind the ramp, as for P1B
+xp2dbn   P2DB   r2b    VSS    VSS  sg13_lv_nmos w=0.15u l=0.5u
+xp2dbp   P2DB   r2b    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.5u
+xp2don   P2D    P2DB   VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp2dop   P2D    P2DB   VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
+
+*-------------------------------------------------------------------------------
 * phi3
 *-------------------------------------------------------------------------------
-* r3 falls slowly after P2 rises and returns at once, so P3 starts a few tens of
-* ns into phi2 and ends with the clock edge that ends phi2.
-xd3p     r3     P2     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xd3n1    r3     P2     r3n    VSS  sg13_lv_nmos w=0.15u l=10u
-xd3n2    r3n    P2     VSS    VSS  sg13_lv_nmos w=0.15u l=10u
-xd3c     r3     VSS    cap_cmim w=7u l=7u
-xs3n     d3     r3     VSS    VSS  sg13_lv_nmos w=0.15u l=1u
-xs3p     d3     r3     VDD    VDD  sg13_lv_pmos w=0.3u  l=1u
-
-xp3n1    P3B    d3     p3s    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp3n2    p3s    ckb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp3p1    P3B    d3     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xp3p2    P3B    ckb    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xp3on    P3     P3B    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp3op    P3     P3B    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.3u
+* phi3 = phi2 and phi2', inside phi2
+xp3bn1   P3B    P2     p3n    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp3bn2   p3n    P2D    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp3bp1   P3B    P2     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xp3bp2   P3B    P2D    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xp3n     P3     P3B    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp3p     P3     P3B    VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
 *-------------------------------------------------------------------------------
 * START
 *-------------------------------------------------------------------------------
-* seen: set by phi1' of cycle 0, cleared by EN low
-xsa1n    seen   enb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsa2n    seen   seenb  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsa1p    sas    enb    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xsa2p    seen   seenb  sas    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xsb1n    seenb  P1D    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsb2n    seenb  seen   VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xsb1p    sbs    P1D    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xsb2p    seenb  seen   sbs    VDD  sg13_lv_pmos w=0.45u l=0.3u
+* A chain of set-only latches, each cleared while EN is low: phi1 of cycle 0,
+* phi2 of cycle 0, phi1 of cycle 1, and the fall of phi1 in cycle 1. START
+* then covers the two forced decisions, and ends after the second has been
+* applied and before phi2 shares it. The bridge and its cable have settled by
+* then, so the preset leaves no common-mode error for the filter to work off.
+* START is high in standby.
+xsa      P1     EN     qa     EN  VDD VSS phasegen_set
+xsb      P2     qa     qb     EN  VDD VSS phasegen_set
+xsc      P1     qb     qc     EN  VDD VSS phasegen_set
+xsd      P1B    qc     STB    EN  VDD VSS phasegen_set
 
-xcseen   seen   VSS    cap_cmim w=4u l=4u
-xcseenb  seenb  VSS    cap_cmim w=4u l=4u
-
-* The first two latches open on the non-overlapping phases, so no input moves
-* while its latch closes. The last opens on the clock fall of cycle 1, when q2
-* has long been settled.
-xq1      seen   q1     P2     P2B    EN     VDD VSS phasegen_latch
-xq2      q1     q2     P1     P1B    EN     VDD VSS phasegen_latch
-xq3      q2     q3     ckb    ck     EN     VDD VSS phasegen_latch
-
-* stn = EN and not q3
-xstn1    stn    enb    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xstn2    stn    q3     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xstp1    sts    enb    VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xstp2    stn    q3     sts    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xstbn    STB    stn    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xstbp    STB    stn    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.3u
-xston    ST     STB    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xstop    ST     STB    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.3u
+xstn     ST     STB    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xstp     ST     STB    VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 .ends phasegen
 
 *-------------------------------------------------------------------------------
-* Latch with clear, transparent while OPEN is high
+* Set-only latch, cleared while ENABLE is low
 *-------------------------------------------------------------------------------
-.subckt phasegen_latch D Q OPEN SHUT ENABLE VDD VSS
-xinn     D      OPEN   m      VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xinp     D      SHUT   m      VDD  sg13_lv_pmos w=0.45u l=0.3u
+* n = not (CLOCK and D, or Q and ENABLE)
+.subckt phasegen_set CLOCK D Q ENABLE VDD VSS
+xsn1     n      CLOCK  sn     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xsn2     sn     D      VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xhn1     n      Q      hn     VSS  sg13_lv_nmos w=0.15u l=0.13u
+xhn2     hn     ENABLE VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xsp1     sp     CLOCK  VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xsp2     sp     D      VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xhp1     n      Q      sp     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xhp2     n      ENABLE sp     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xqn      Q      n      VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xqp      Q      n      VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
-* mb = not (m and ENABLE), so Q clears while ENABLE is low
-xmn1     mb     m      ms     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xmn2     ms     ENABLE VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xmp1     mb     ENABLE VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xmp2     mb     m      VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-xqn      Q      mb     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xqp      Q      mb     VDD    VDD  sg13_lv_pmos w=0.45u l=0.3u
-
-xcm      m      VSS    cap_cmim w=4u l=4u
-xcmb     mb     VSS    cap_cmim w=4u l=4u
+* These capacitors are for the simulator. At ngspice's default charge
+* tolerance a latch node of a few fF is invisible to the step control, and a
+* long step can land on the latch's other stable state. 25 fF makes a flip a
+* truncation error that ngspice rejects. They cost area and no active power.
+xcn      n      VSS    cap_cmim w=4u l=4u
 xcq      Q      VSS    cap_cmim w=4u l=4u
-xfbn     Q      SHUT   m      VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xfbp     Q      OPEN   m      VDD  sg13_lv_pmos w=0.45u l=0.3u
-.ends phasegen_latch
+.ends phasegen_set

@@ -267,9 +267,9 @@ def test_unreadable_traces_fail(name):
         measure.read_trace(str(CASES / name), ["time", "en", "clk"])
 
 
-def synthetic_conversion(ratio, path):
+def synthetic_conversion(ratio, path, forced=2):
     """A whole-run trace: clock, phases, decisions and filter states of the leaky loop."""
-    states, bits = leaky_loop(ratio, threshold=0.001)
+    states, bits = leaky_loop(ratio, threshold=0.001, forced=forced)
     start = PERIOD / 2
     rows = [(0.0, 0, 0, 0, 0, 0, VEX / 2, VEX / 2, 0, 0, 0, VEX, 0, 0, VEX / 2, VEX / 2)]
     bit_level = VEX
@@ -317,6 +317,17 @@ def test_conversion_figures_of_a_synthetic_run(tmp_path):
     for name in ("select_marginal", "dac_overlap", "dac_extra_rises"):
         assert int(figures[name]) == 0
     assert float(figures["top_excursion_mv"]) == 0.0
+
+
+@pytest.mark.parametrize("forced", [1, 2])
+def test_forced_ones_counts_start_decisions(tmp_path, forced):
+    path = tmp_path / "conversion.txt"
+    states, bits = synthetic_conversion(-0.8, path, forced=forced)
+    assert bits[1] == (forced > 1)
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", str(path)],
+                            capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["forced_ones"]) == forced
 
 
 def test_command_line_fails_on_missing_trace(tmp_path):
