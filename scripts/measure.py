@@ -176,7 +176,7 @@ def fit_loop(states, bits):
 
 
 def threshold_bracket(states, bits):
-    """Highest state decided 0 and lowest decided 1, from cycle 2 on; the threshold lies between."""
+    """Highest state decided 0 and lowest decided 1, from the first free decision on; the threshold lies between."""
     states, bits = np.asarray(states[FIRST_FREE:]), np.asarray(bits[FIRST_FREE:])
     return states[bits == 0].max(), states[bits == 1].min()
 

@@ -63,9 +63,9 @@ xd2c     P1DB   VSS    cap_cmim w=18u l=18u
 * and phi2' stay high in standby and every plate of the channels rests on a
 * driven node.
 xp2fn1   p2f    ckb    p2fn   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xp2fn2   p2fn   P1DB     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xp2fn2   p2fn   P1DB   VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 xp2fp1   p2f    ckb    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xp2fp2   p2f    P1DB     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xp2fp2   p2f    P1DB   VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
 xp2nn    p2n    p2f    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 xp2np    p2n    p2f    VDD    VDD  sg13_lv_pmos w=0.15u l=2u
 xp2c     p2n    VSS    cap_cmim w=4u l=4u

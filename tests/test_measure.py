@@ -303,12 +303,22 @@ def synthetic_conversion(ratio, path, forced=2):
     return states, bits
 
 
+def run_measure(*arguments):
+    """The figures script as CI calls it."""
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def figures_of(path):
+    result = run_measure("conversion", str(path))
+    assert result.returncode == 0, result.stderr
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
 def test_conversion_figures_of_a_synthetic_run(tmp_path):
     path = tmp_path / "conversion.txt"
     states, bits = synthetic_conversion(0.8, path)
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", str(path)],
-                            capture_output=True, text=True, check=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(path)
     assert float(figures["error_pct"]) == pytest.approx(measure.density_error_pct(bits, 0.8))
     assert int(figures["ones"]) == 178
     assert int(figures["wake_cycles"]) <= 3
@@ -324,22 +334,18 @@ def test_forced_ones_counts_start_decisions(tmp_path, forced):
     path = tmp_path / "conversion.txt"
     states, bits = synthetic_conversion(-0.8, path, forced=forced)
     assert bits[1] == (forced > 1)
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", str(path)],
-                            capture_output=True, text=True, check=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(path)
     assert int(figures["forced_ones"]) == forced
 
 
 def test_command_line_fails_on_missing_trace(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", str(tmp_path / "none.txt")],
-                            capture_output=True, text=True)
+    result = run_measure("conversion", str(tmp_path / "none.txt"))
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_command_line_fails_on_bad_arguments():
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", "x.txt", "extra"],
-                            capture_output=True, text=True)
+    result = run_measure("conversion", "x.txt", "extra")
     assert result.returncode != 0
 
 
@@ -351,7 +357,6 @@ def test_command_line_fails_on_a_varying_setting(tmp_path):
     fields[1] = "5.0e-01"
     lines[5] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "conversion", str(path)],
-                            capture_output=True, text=True)
+    result = run_measure("conversion", str(path))
     assert result.returncode != 0
     assert "not constant" in result.stderr
