@@ -315,3 +315,14 @@ that phi1' had already opened. The DAC enables are now steered from the select
 and its own inverse by transmission gates, which pass the phi1' ramp to one
 pair and hold the other pair off, so the two can't be high together. The
 conversion runs read no overlap and no second rise in a cycle.
+
+6.2 Top plate beyond the rails at slow and r = +0.8
+---------------------------------------------------
+
+The conversion run at slow and r = +0.8 (``signoff run`` in CI, schematic)
+finishes with −1 % of span, but both Cs top plates leave the rails by up to
+455 mV in 12 cycles next to the decisions of 0, and the select lies between
+10 and 90 % of VDD at 24 phi1' falls. At that ratio the input common mode is
+0.1 of VDD, where the NMOS latch is starved and regenerates slowly
+(Section 1.2), which may move the select late. The cause is not confirmed and
+no fix is made yet. The row ``top_plate_in_rails`` stays pending with it.
