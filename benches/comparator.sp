@@ -1,4 +1,4 @@
-comparator testbench: offset, resolve time, kickback, DAC enables and power
+comparator testbench: offset, hysteresis, resolve time, kickback, DAC enables and power
 *-------------------------------------------------------------------------------
 * comparator.sp   comparator offset, speed, kickback and power testbench
 *-------------------------------------------------------------------------------
@@ -6,24 +6,35 @@ comparator testbench: offset, resolve time, kickback, DAC enables and power
 *-------------------------------------------------------------------------------
 * Timing
 *-------------------------------------------------------------------------------
-* Cycle 0 starts at t0 and is the forced decision. The input parks below the
-* ramp through cycle 2, ramps up and back down over nramp cycles each, then
-* alternates for nsquare cycles. EN falls in the low clock half of the last
-* cycle, and the standby current is taken from 5 us after that.
+* Cycle k starts at the clock rise t0 + k*tper. phi1 rises tlead later, and
+* with it the evaluation window P3B (te wide) and the phi1' ramps (td long).
+* START covers cycles 0 and 1, which take no decision. The input is parked
+* below the ramp in cycle 2, climbs and falls back over nramp steps each,
+* then alternates for nsquare cycles and ends low. EN falls in the low clock
+* half of the last cycle. Input steps fall tstep after a clock rise, once the
+* window has closed at every corner. t_d and t_e follow the phase generator at
+* each corner, which the supply names.
 .param tper     = 3906.25n
 .param t0       = 2u
-.param tedge    = 5n
+.param tedge    = 2n
 .param tlead    = 30n
+.param tstep    = 400n
 .param td       = {vdd < 1.14 ? 200n : (vdd > 1.26 ? 120n : 150n)}
-.param nramp    = 40
+.param te       = {vdd < 1.14 ? 80n  : (vdd > 1.26 ? 20n  : 28n)}
+.param nramp    = 80
 .param nsquare  = 10
-.param vramp    = 10m
+.param vramp    = 20m
 .param vsquare  = 10m
+.param vstep    = {2*vramp/nramp}
 .param nlast    = {2 + 2*nramp + nsquare}
-.param tramp    = {t0 + 2.5*tper + 300n}
-.param tsquare  = {tramp + 2*nramp*tper}
+.param vbottom  = {-vramp - vstep/2}
+.param vlift    = {vramp + vstep/2 - vsquare}
+.param tramp    = {t0 + 2*tper + tstep}
+.param tfall    = {tramp + nramp*tper}
+.param tsquare  = {tfall + nramp*tper}
 .param tstandby = {t0 + (nlast + 0.75)*tper}
-.param tstop    = {t0 + (nlast + 1)*tper + 15u}
+.param tsettle  = 10u
+.param tstop    = {tstandby + 2*tsettle}
 
 * feed resistor and C0 as drawn, for the kickback
 .param rfeed    = 250k
@@ -32,11 +43,11 @@ comparator testbench: offset, resolve time, kickback, DAC enables and power
 .csparam tper     = {tper}
 .csparam t0       = {t0}
 .csparam tlead    = {tlead}
-.csparam tedge    = {tedge}
+.csparam te       = {te}
 .csparam nramp    = {nramp}
 .csparam nsquare  = {nsquare}
-.csparam nlast    = {nlast}
 .csparam tstandby = {tstandby}
+.csparam tsettle  = {tsettle}
 .csparam tstop    = {tstop}
 .csparam rfeed    = {rfeed}
 .csparam c0       = {c0}
@@ -45,44 +56,37 @@ comparator testbench: offset, resolve time, kickback, DAC enables and power
 *-------------------------------------------------------------------------------
 * Phases and START
 *-------------------------------------------------------------------------------
-* phi1 rises tlead (t_b plus t_nov) after the clock rise and falls at the clock
-* fall, phi3 rises tlead after the clock fall and falls at the clock rise.
-* P1D and P1DB are linear ramps that cross mid-supply t_d after phi1 rises.
-* t_d follows the phase generator at each corner, which the supply names.
-vp1     p1s    0  pulse(0 {vdd} {t0+tlead} {tedge} {tedge} {tper/2-tlead-tedge} {tper} {nlast+1})
-vp1b    p1bs   0  pulse({vdd} 0 {t0+tlead} {tedge} {tedge} {tper/2-tlead-tedge} {tper} {nlast+1})
-vp1d    p1ds   0  pulse(0 {vdd} {t0+tlead} {2*td} {tedge} {tper/2-tlead-2*td} {tper} {nlast+1})
-vp1db   p1dbs  0  pulse({vdd} 0 {t0+tlead} {2*td} {tedge} {tper/2-tlead-2*td} {tper} {nlast+1})
-vp3     p3s    0  pulse({vdd} 0 {t0} {tedge} {tedge} {tper/2+tlead-tedge} {tper} {nlast+1})
-vp3b    p3bs   0  pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2+tlead-tedge} {tper} {nlast+1})
+* The window runs from cycle 2 on, because the phase generator holds P3B low
+* under START. The phi1' ramps run in every cycle and return with phi1.
+vp3b    p3bs   0  pulse(0 {vdd} {t0+2*tper+tlead} {tedge} {tedge} {te-tedge} {tper} {nlast-1})
+vp3     p3s    0  pulse({vdd} 0 {t0+2*tper+tlead} {tedge} {tedge} {te-tedge} {tper} {nlast-1})
+vp1d    p1ds   0  pulse(0 {vdd} {t0+tlead} {td} {tedge} {tper/2-tlead-td} {tper} {nlast+1})
+vp1db   p1dbs  0  pulse({vdd} 0 {t0+tlead} {td} {tedge} {tper/2-tlead-td} {tper} {nlast+1})
 
-* START ends just after phi1 of cycle 0 falls and returns once EN is low
-vst     sts    0  pwl(0 {vdd} {t0+tper/2+tedge} {vdd} {t0+tper/2+2*tedge} 0
-+                     {tstandby} 0 {tstandby+tedge} {vdd})
-vstb    stbs   0  pwl(0 0 {t0+tper/2+tedge} 0 {t0+tper/2+2*tedge} {vdd}
+* START ends at the phi1 fall of cycle 1 and returns when EN falls
+vstb    stbs   0  pwl(0 0 {t0+1.5*tper} 0 {t0+1.5*tper+tedge} {vdd}
 +                     {tstandby} {vdd} {tstandby+tedge} 0)
 
 *-------------------------------------------------------------------------------
 * Differential input
 *-------------------------------------------------------------------------------
-* Every step falls 300 ns after a phi1 fall, after the kickback of phi3 and
-* early enough for C0 to settle before the next decision. The square ends low,
-* so that Y must be forced high in standby.
-vramp   ramp   0     pwl(0 {-vramp} {tramp} {-vramp} {tramp+nramp*tper} {vramp}
-+                        {tsquare} {-vramp} {tsquare+tedge} {-vsquare})
-vsquare dif    ramp  pulse(0 {2*vsquare} {tsquare} {tedge} {tedge} {tper-tedge} {2*tper} {nsquare/2})
+* The ramps are staircases on a grid of vstep that is centred on zero, and
+* both pass the same levels. The steps come from a behavioural source,
+* because a current integrated by the gear method drifts by about 0.3 % a
+* step at a 50 ns step limit.
+bstair  stair  0     v = ({vbottom}) + ({vlift})*u(time - ({tsquare})) +
++                      ({vstep})*min(max(floor((time - ({tramp}))/({tper})) + 1, 0), ({nramp})) -
++                      ({vstep})*min(max(floor((time - ({tfall}))/({tper})) + 1, 0), ({nramp}))
+vsquare dif    stair pulse(0 {2*vsquare} {tsquare} {tedge} {tedge} {tper-tedge} {2*tper} {nsquare/2})
 
 *-------------------------------------------------------------------------------
 * Comparator with its drive and loads
 *-------------------------------------------------------------------------------
-.subckt fixture vps vns p1s p1bs p1ds p1dbs p3s p3bs sts stbs vp vn y yb dh dhb dl dlb bs vdd
-rp1     p1s    p1    1k
-rp1b    p1bs   p1b   1k
+.subckt fixture vps vns p1ds p1dbs p3s p3bs stbs vp vn y yb dh dhb dl dlb bs vdd
 rp1d    p1ds   p1d   1k
 rp1db   p1dbs  p1db  1k
 rp3     p3s    p3    1k
 rp3b    p3bs   p3b   1k
-rst     sts    st    1k
 rstb    stbs   stb   1k
 
 rvp     vps    vp    {rfeed}
@@ -90,7 +94,7 @@ rvn     vns    vn    {rfeed}
 xc0p    vp     0     cap_cmim w=6.27u l=6.27u m=30
 xc0n    vn     0     cap_cmim w=6.27u l=6.27u m=30
 
-xdut    vp vn p1 p1b p1d p1db p3 p3b st stb y yb dh dhb dl dlb bs vdd 0 comparator
+xdut    vp vn p1d p1db p3 p3b stb y yb dh dhb dl dlb bs vdd 0 comparator
 
 * DAC switch gates of both channels and the bitstream pin
 cdh     dh     0     10f
@@ -107,171 +111,195 @@ vsup1   vdd1   0     {vdd}
 vcm1    cm1    0     {0.1*vdd}
 eplus1  vps1   cm1   dif 0  0.5
 eminus1 vns1   cm1   dif 0 -0.5
-xcopy1  vps1 vns1 p1s p1bs p1ds p1dbs p3s p3bs sts stbs vp1 vn1 y1 yb1 dh1 dhb1 dl1 dlb1 bs1 vdd1 fixture
+xcopy1  vps1 vns1 p1ds p1dbs p3s p3bs stbs vp1 vn1 y1 yb1 dh1 dhb1 dl1 dlb1 bs1 vdd1 fixture
 
 vsup2   vdd2   0     {vdd}
 vcm2    cm2    0     {0.5*vdd}
 eplus2  vps2   cm2   dif 0  0.5
 eminus2 vns2   cm2   dif 0 -0.5
-xcopy2  vps2 vns2 p1s p1bs p1ds p1dbs p3s p3bs sts stbs vp2 vn2 y2 yb2 dh2 dhb2 dl2 dlb2 bs2 vdd2 fixture
+xcopy2  vps2 vns2 p1ds p1dbs p3s p3bs stbs vp2 vn2 y2 yb2 dh2 dhb2 dl2 dlb2 bs2 vdd2 fixture
 
 vsup3   vdd3   0     {vdd}
 vcm3    cm3    0     {0.9*vdd}
 eplus3  vps3   cm3   dif 0  0.5
 eminus3 vns3   cm3   dif 0 -0.5
-xcopy3  vps3 vns3 p1s p1bs p1ds p1dbs p3s p3bs sts stbs vp3 vn3 y3 yb3 dh3 dhb3 dl3 dlb3 bs3 vdd3 fixture
+xcopy3  vps3 vns3 p1ds p1dbs p3s p3bs stbs vp3 vn3 y3 yb3 dh3 dhb3 dl3 dlb3 bs3 vdd3 fixture
 
 .control
 set num_threads=1
-save v(xcopy1.p1)
+save v(xcopy1.p3b)
 +    v(vps1) v(vns1) v(vp1) v(vn1) v(y1) v(yb1) v(dh1) v(dhb1) v(dl1) v(dlb1) v(bs1) i(vsup1)
 +    v(vps2) v(vns2) v(vp2) v(vn2) v(y2) v(yb2) v(dh2) v(dhb2) v(dl2) v(dlb2) v(bs2) i(vsup2)
 +    v(vps3) v(vns3) v(vp3) v(vn3) v(y3) v(yb3) v(dh3) v(dhb3) v(dl3) v(dlb3) v(bs3) i(vsup3)
-* At a 40 ns step limit the run stops at tt with "timestep too small" at a
-* phi1 rise, so the step is held to 10 ns.
-tran 1n $&tstop 0 10n
+* At a 50 ns step limit the run at the fast corner stopped with "timestep too
+* small" right at the start of a window (134.84 us), so the step is held to
+* 20 ns.
+tran 1n $&tstop 0 20n
 
 let half    = supply/2
 let tol     = supply/10
 let index   = vector(length(time))
-let ncycle  = nlast + 1
-let first_square = nlast - nsquare + 1
+let ilast   = length(time) - 1
+let last    = 2 + 2*nramp + nsquare
+let ncycle  = last + 1
+let first_square = last - nsquare + 1
 let missing = 0
 
 *-------------------------------------------------------------------------------
-* phi1 edges of every cycle
+* Window edges of every cycle
 *-------------------------------------------------------------------------------
-* Each edge is searched in its own quarter-period window, and a missing edge
-* is counted and replaced by its nominal time. The copies share the phase
-* sources, so one copy's pin serves for all three.
-let rises = vector(ncycle)*0
-let falls = vector(ncycle)*0
+* The copies share the phase sources, so one copy's pin serves for all three.
+* A window whose rise is not found is counted and voids the resolve time.
+let p3bv  = v(xcopy1.p3b)
 let ipre  = vector(ncycle)*0
-let irise = vector(ncycle)*0
-let iend  = vector(ncycle)*0
+let iheld = vector(ncycle)*0
 let ipost = vector(ncycle)*0
+let idec  = vector(ncycle)*0
+let irise = vector(ncycle)*0
+let trise = vector(ncycle)*0
 let cycle = 0
 while cycle < ncycle
-  let start = t0 + cycle*tper
-  let wa = start
-  let wb = start + tper/4
-  let wc = start + 3*tper/4
-  let edge_rise = -1
-  let edge_fall = -1
-  meas tran edge_rise when v(xcopy1.p1)=$&half rise=1 from=$&wa to=$&wb > /dev/null
-  meas tran edge_fall when v(xcopy1.p1)=$&half fall=1 from=$&wb to=$&wc > /dev/null
-  if edge_rise < 0
-    let missing = missing + 1
-    let edge_rise = start + tlead + tedge/2
+  let start = t0 + cycle*tper + tlead
+  let ipre[cycle]  = vecmax(index*(time le start - 1e-9))
+  let iheld[cycle] = vecmax(index*(time le start + te))
+  let ipost[cycle] = vecmax(index*(time le start + te + 200e-9))
+  let idec[cycle]  = vecmax(index*(time le t0 + (cycle + 0.5)*tper - 20e-9))
+  let ia = ipre[cycle]
+  let ib = iheld[cycle]
+  let found = 0
+  if (cycle >= 2) and (ib > ia)
+    let pv = p3bv[ia,ib]
+    let tv = time[ia,ib]
+    let nw = length(pv)
+    let above = pv ge half
+    if (vecmax(above) > 0) and (pv[0] < half)
+      let j = vecmin(vector(nw) + nw*(1 - above))
+      let trise[cycle] = tv[j-1] + (half - pv[j-1])*(tv[j] - tv[j-1])/(pv[j] - pv[j-1])
+      let irise[cycle] = ia + j
+      let found = 1
+    end
   end
-  if edge_fall < 0
+  if (cycle >= 2) and (found eq 0)
     let missing = missing + 1
-    let edge_fall = start + tper/2 + tedge/2
   end
-  let rises[cycle] = edge_rise
-  let falls[cycle] = edge_fall
-  let ipre[cycle]  = vecmax(index*(time le edge_rise - 5e-9))
-  let irise[cycle] = vecmax(index*(time lt edge_rise)) + 1
-  let iend[cycle]  = vecmax(index*(time le edge_fall - 20e-9))
-  let ipost[cycle] = vecmax(index*(time le edge_fall + 200e-9))
   let cycle = cycle + 1
 end
 
 *-------------------------------------------------------------------------------
 * Per copy
 *-------------------------------------------------------------------------------
-let resolve  = 0
-let kick     = 0
-let bothhigh = 0
-let forcebad = 0
-let flips    = 0
-let wrong    = 0
-let active   = 0
-let idle     = 0
+let resolve    = 0
+let kick       = 0
+let kickheld   = 0
+let overlap    = 0
+let forcebad   = 0
+let flips      = 0
+let wrong      = 0
+let active     = 0
+let idle       = 0
 let hysteresis = 0
 
 foreach k 1 2 3
-  let dif   = v(vp$k) - v(vn$k)
-  let yv    = v(y$k)
-  let ybv   = v(yb$k)
-  let dhv   = v(dh$k)
-  let dhbv  = v(dhb$k)
-  let dlv   = v(dl$k)
-  let dlbv  = v(dlb$k)
-  let bsv   = v(bs$k)
+  let dif    = v(vp$k) - v(vn$k)
+  let yv     = v(y$k)
+  let ybv    = v(yb$k)
+  let dhv    = v(dh$k)
+  let dhbv   = v(dhb$k)
+  let dlv    = v(dl$k)
+  let dlbv   = v(dlb$k)
+  let bsv    = v(bs$k)
   let charge = integ(i(vsup$k))
 
   * C0 differential less what the feed resistors brought, the step that a
   * floating C0 would show
-  let feed  = integ((v(vps$k) - v(vp$k)) - (v(vns$k) - v(vn$k)))/rfeed
+  let feed     = integ((v(vps$k) - v(vp$k)) - (v(vns$k) - v(vn$k)))/rfeed
   let floating = dif - feed/c0
 
-  * decisions, kickback and outputs, cycle by cycle
+  * decisions and output levels, cycle by cycle
   let decision = vector(ncycle)*0
   let level    = vector(ncycle)*0
   let cycle = 0
   while cycle < ncycle
     let ia = ipre[cycle]
-    let ib = irise[cycle]
-    let ie = iend[cycle]
-    let ic = ipost[cycle]
-    let decision[cycle] = yv[ie] gt half
+    let id = idec[cycle]
+    let decision[cycle] = yv[id] gt half
     let level[cycle]    = dif[ia]
     let yrail  = decision[cycle]*supply
     let ybrail = supply - yrail
 
-    * kickback held through phi1 and left after phi3
-    let swing = abs(floating[ie] - floating[ia])
-    if swing > kick
-      let kick = swing
-    end
-    let swing = abs(floating[ic] - floating[ia])
-    if swing > kick
-      let kick = swing
-    end
+    * Y at a rail, YB, bitstream and enables against Y at the top of phi1'
+    let errors = (abs(yv[id] - yrail) gt tol) + (abs(ybv[id] - ybrail) gt tol)
+    let errors = errors + (abs(bsv[id] - yrail) gt tol)
+    let errors = errors + (abs(dhv[id] - yrail) gt tol) + (abs(dhbv[id] - ybrail) gt tol)
+    let errors = errors + (abs(dlv[id] - ybrail) gt tol) + (abs(dlbv[id] - yrail) gt tol)
 
-    * YB, bitstream and enables against Y at the end of phi1
-    let errors = (abs(ybv[ie] - ybrail) gt tol) + (abs(bsv[ie] - yrail) gt tol)
-    let errors = errors + (abs(dhv[ie] - yrail) gt tol) + (abs(dhbv[ie] - ybrail) gt tol)
-    let errors = errors + (abs(dlv[ie] - ybrail) gt tol) + (abs(dlbv[ie] - yrail) gt tol)
+    * Y holds, and every enable is off, until the next window
+    if cycle < last
+      let inext = ipre[cycle+1]
+      let errors = errors + (abs(yv[inext] - yrail) gt tol)
+      let errors = errors + (dhv[inext] gt tol) + (dlv[inext] gt tol)
+      let errors = errors + (dhbv[inext] lt supply - tol) + (dlbv[inext] lt supply - tol)
+    end
     let wrong = wrong + errors
 
-    * Y must hold the decision that steered the DAC until the next phi1
-    if cycle < nlast
-      let inext = ipre[cycle+1]
-      let wrong = wrong + (abs(yv[inext] - yrail) gt tol)
+    if cycle >= 2
+      * kickback at the end of the window and left after it
+      let ih = iheld[cycle]
+      let ip = ipost[cycle]
+      let swing = abs(floating[ih] - floating[ia])
+      if swing > kickheld
+        let kickheld = swing
+      end
+      let swing = abs(floating[ip] - floating[ia])
+      if swing > kick
+        let kick = swing
+      end
     end
 
-    * Y and YB within tol of their rails, by interpolation of the last
-    * point outside
     if cycle >= first_square
-      let tw  = time[ib,ie]
-      let dy  = abs(yv[ib,ie] - yrail)
-      let dyb = abs(ybv[ib,ie] - ybrail)
+      let flips = flips + (decision[cycle] ne (level[cycle] gt 0))
+    end
+
+    * Y and YB within tol of their rails, from the P3B rise, by interpolation
+    * of the last point outside
+    if (cycle >= first_square) and (irise[cycle] > 0) and (id > irise[cycle] + 1)
+      let ib  = irise[cycle]
+      let tw  = time[ib,id]
+      let dy  = abs(yv[ib,id] - yrail)
+      let dyb = abs(ybv[ib,id] - ybrail)
       let dev = (dy gt dyb)*dy + (dy le dyb)*dyb - tol
       let nw  = length(tw)
-      let ilast = vecmax((dev gt 0)*vector(nw))
+      let outside = vecmax((dev gt 0)*vector(nw))
       let settle = 0
       if dev[nw-1] > 0
-        let settle = tw[nw-1] - rises[cycle]
+        let settle = tw[nw-1] - trise[cycle]
       else
-        if (ilast > 0) or (dev[0] > 0)
-          let tcross = tw[ilast] + (tw[ilast+1] - tw[ilast])*dev[ilast]/(dev[ilast] - dev[ilast+1])
-          let settle = tcross - rises[cycle]
+        if (outside > 0) or (dev[0] > 0)
+          let tcross = tw[outside] + (tw[outside+1] - tw[outside])*dev[outside]/(dev[outside] - dev[outside+1])
+          let settle = tcross - trise[cycle]
         end
       end
       if settle > resolve
         let resolve = settle
       end
-      if decision[cycle] ne (level[cycle] gt 0)
-        let flips = flips + 1
-      end
     end
     let cycle = cycle + 1
   end
 
-  * the parked cycles decide low
-  let flips = flips + decision[1] + decision[2]
+  * The parked cycle decides low, and Y moves only where the decision does.
+  let flips = flips + decision[2]
+  let ia = ipre[2]
+  let ib = ipre[last] + 1
+  let above = yv[ia,ib] gt half
+  let nw = length(above)
+  let edges = floor(mean(abs(above[1,nw-1] - above[0,nw-2]))*(nw - 1) + 0.5)
+  let changes = 1 - decision[2]
+  let cycle = 3
+  while cycle < last
+    let changes = changes + (decision[cycle] ne decision[cycle-1])
+    let cycle = cycle + 1
+  end
+  let wrong = wrong + abs(edges - changes)
 
   * thresholds of the rising and the falling ramp. A ramp must change the
   * decision exactly once, from the level before it, or it gives no offset.
@@ -301,6 +329,9 @@ foreach k 1 2 3
   let flips = flips + (changes gt 1)*(changes - 1)
 
   if valid
+    let upmv   = up*1e3
+    let downmv = down*1e3
+    echo "copy $k thresholds: up $&upmv mV, down $&downmv mV"
     let off$k = (up + down)/2
     if abs(up - down) > abs(hysteresis)
       let hysteresis = up - down
@@ -311,24 +342,26 @@ foreach k 1 2 3
     let hysteresis = 1
   end
 
-  * DAC enables of both sides never above VDD/2 together
-  let both = vecmax((dhv gt half)*(dlv gt half))
-  if both > bothhigh
-    let bothhigh = both
-  end
+  * time with a DAC switch of each level on together
+  let high = ((dhv gt half) + (dhbv lt half)) gt 0
+  let low  = ((dlv gt half) + (dlbv lt half)) gt 0
+  let both = integ(high*low)
+  let overlap = overlap + both[ilast]
 
-  * Y high and YB low under START, in cycle 0 and in standby
-  let forced = ((time ge 100e-9)*(time le t0 + tper/2)) + (time ge tstandby + 200e-9)
-  let bad = vecmax((forced gt 0)*(((yv lt supply - tol) + (ybv gt tol)) gt 0))
+  * Y high and YB low under START, from power-up and from EN low
+  let ia = vecmax(index*(time le 100e-9))
+  let ib = vecmax(index*(time le t0 + 1.5*tper))
+  let bad = (vecmin(yv[ia,ib]) lt supply - tol) + (vecmax(ybv[ia,ib]) gt tol)
+  let ia = vecmax(index*(time le tstandby + 200e-9))
+  let bad = bad + (vecmin(yv[ia,ilast]) lt supply - tol) + (vecmax(ybv[ia,ilast]) gt tol)
   let forcebad = forcebad + bad
 
   * standby levels of the enables and the bitstream
-  let ilast = length(time) - 1
   let errors = (dhv[ilast] gt tol) + (dlv[ilast] gt tol) + (bsv[ilast] lt supply - tol)
   let errors = errors + (dhbv[ilast] lt supply - tol) + (dlbv[ilast] lt supply - tol)
   let wrong = wrong + errors
 
-  * power over eight alternating cycles
+  * power over eight alternating cycles, clock rise to clock rise
   let ia = vecmax(index*(time le t0 + (first_square + 1)*tper))
   let ib = vecmax(index*(time le t0 + (first_square + 9)*tper))
   let power = -supply*(charge[ib] - charge[ia])/(time[ib] - time[ia])
@@ -336,17 +369,16 @@ foreach k 1 2 3
     let active = power
   end
 
-  * standby current
-  let ia = vecmax(index*(time le tstandby + 5e-6))
-  let ib = length(time) - 1
-  let current = -(charge[ib] - charge[ia])/(time[ib] - time[ia])
+  * standby current, once the leakage has settled
+  let ia = vecmax(index*(time le tstandby + tsettle))
+  let current = -(charge[ilast] - charge[ia])/(time[ilast] - time[ia])
   if current > idle
     let idle = current
   end
 end
 
 if missing > 0
-  echo "$&missing phi1 edges missing"
+  echo "$&missing window rises missing"
   let resolve = 1
 end
 
@@ -359,6 +391,8 @@ let offset_hi_mv  = off3*1e3
 let hysteresis_mv = hysteresis*1e3
 let resolve_ns    = resolve*1e9
 let kick_mv       = kick*1e3
+let kick_held_mv  = kickheld*1e3
+let overlap_ns    = overlap*1e9
 let active_nw     = active*1e9
 let idle_na       = idle*1e9
 echo "offset_lo_mv = $&offset_lo_mv"
@@ -367,9 +401,10 @@ echo "offset_hi_mv = $&offset_hi_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "resolve_ns = $&resolve_ns"
 echo "kick_mv = $&kick_mv"
-echo "both_high = $&bothhigh"
-echo "force_bad = $&forcebad"
-echo "decision_flips = $&flips"
+echo "kick_held_mv = $&kick_held_mv"
+echo "dac_overlap_ns = $&overlap_ns"
+echo "start_errors = $&forcebad"
+echo "decision_errors = $&flips"
 echo "output_errors = $&wrong"
 echo "active_nw = $&active_nw"
 echo "idle_na = $&idle_na"

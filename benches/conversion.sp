@@ -59,10 +59,12 @@ vratio ratio_node 0 {(rfix - rntc) / (rfix + rntc)}
 xdut   vdd 0 clk en bt bts bb inp inn bs monsil
 xbsl   bs  0 cparasitic c=20f
 
+* The core is simulated from its extracted layout, which is flat, so the
+* channels' top plates are named xchp_top and xchn_top.
 .control
 set num_threads=1
 save v(ratio_node) v(vdd) v(en) v(clk) v(bs) v(xdut.p1) v(xdut.p1d) v(xdut.vp) v(xdut.vn) v(xdut.y) v(xdut.yb)
-+ v(xdut.dh) v(xdut.dl) v(xdut.xcore.xchp.top) v(xdut.xcore.xchn.top) i(vdd) i(vmp) i(vmn)
++ v(xdut.dh) v(xdut.dl) v(xdut.xcore.xchp_top) v(xdut.xcore.xchn_top) i(vdd) i(vmp) i(vmn)
 * cycle 248 starts at 970.7 us
 tran 10n 972u 0 40n
 shell python3 $ROOT/scripts/cpu_seconds.py
@@ -80,8 +82,8 @@ let y = v(xdut.y)
 let yb = v(xdut.yb)
 let dh = v(xdut.dh)
 let dl = v(xdut.dl)
-let topp = v(xdut.xcore.xchp.top)
-let topn = v(xdut.xcore.xchn.top)
+let topp = v(xdut.xcore.xchp_top)
+let topn = v(xdut.xcore.xchn_top)
 let idd = -i(vdd)
 let iup = i(vmp) + i(vmn)
 set wr_singlescale

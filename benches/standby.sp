@@ -54,13 +54,14 @@ x4  clk_src trg4 standby_copy
 *-------------------------------------------------------------------------------
 * Phase triggers: each charges its capacitor once its phase window opens
 *-------------------------------------------------------------------------------
-* phi1 before phi1', phi1' once its ramp is past mid-supply, phi2 before phi3,
-* and phi3. A trigger keeps charging once started, because the falling EN ends
-* its own phase and would otherwise leave EN stuck part way. It stops at 2 V.
+* phi1 before phi1', phi1' once its ramp is past mid-supply, phi2, and phi3,
+* the comparator's evaluation window while P3 is low. A trigger keeps charging
+* once started, because the falling EN ends its own phase and would otherwise
+* leave EN stuck part way. It stops at 2 V.
 btrg1  0 trg1 i = (time > tarm && (v(trg1) > 0.05 || v(x1.xdut.p1) > half && v(x1.xdut.p1d) < half)) && v(trg1) < 2 ? rarm : 0
 btrg2  0 trg2 i = (time > tarm && (v(trg2) > 0.05 || v(x2.xdut.p1d) > half)) && v(trg2) < 2 ? rarm : 0
-btrg3  0 trg3 i = (time > tarm && (v(trg3) > 0.05 || v(x3.xdut.p2) > half && v(x3.xdut.p3) < half)) && v(trg3) < 2 ? rarm : 0
-btrg4  0 trg4 i = (time > tarm && (v(trg4) > 0.05 || v(x4.xdut.p3) > half)) && v(trg4) < 2 ? rarm : 0
+btrg3  0 trg3 i = (time > tarm && (v(trg3) > 0.05 || v(x3.xdut.p2) > half)) && v(trg3) < 2 ? rarm : 0
+btrg4  0 trg4 i = (time > tarm && (v(trg4) > 0.05 || v(x4.xdut.p3) < half)) && v(trg4) < 2 ? rarm : 0
 ctrg1  trg1 0 1p
 ctrg2  trg2 0 1p
 ctrg3  trg3 0 1p

@@ -18,15 +18,15 @@ given, with the options of ``signoff/monsil.toml`` at the time.
 --------------------------
 
 The first phase generator had 168 transistors and the first whole circuit
-about 242, and a conversion run took 25 to 40 minutes of CPU. The present
-netlist has 179 transistors, and a conversion run at tt and r = 0 takes
+about 242, and a conversion run took 25 to 40 minutes of CPU. The second
+netlist had 179 transistors, and a conversion run at tt and r = 0 took
 1468 s of CPU (``reltol=1e-4``, ``abstol=1e-10``, 40 ns maximum step). That
 run accepted 522 time points a cycle at about 11.6 ms each. Of these, about
-200 fall in the 50 ns after the clock fall and 186 in the 50 ns after the
+200 fell in the 50 ns after the clock fall and 186 in the 50 ns after the
 clock rise, where the phase edges, the comparator decision and the ramp
 returns sit. The 40 ns step limit alone gives 98 points a cycle.
 
-A 20-cycle run at tt gave these relative costs.
+A 20-cycle run of that netlist at tt gave these relative costs.
 
 .. list-table::
    :header-rows: 1
@@ -53,10 +53,14 @@ A 20-cycle run at tt gave these relative costs.
      - 9499
      - 119
 
-The looser tolerance saves only a third of the CPU, because each point then
-takes more Newton iterations, and it does not finish (Section 1.2). The aim of
-about 4 minutes a run at tt needs fewer transistors and fewer time points at
-the edges, and is open.
+The present netlist has 135 transistors: 56 in the phase generator, 52 in the
+comparator, 12 in each channel and 3 in the header. One Newton iteration of
+the whole circuit costs about 2 ms, about 12 µs for each PSP device, so the
+run time follows the device count and the number of iterations. The CPU
+seconds of each conversion run are printed by the bench (``cpu_s``) and given
+in the datasheet tables with the run that made them. The aim of about 4
+minutes a run at tt is not reached. The looser tolerance that would come close
+to it lets latch decisions go wrong or stop the run (Sections 1.3 and 5.8).
 
 1.2 "Timestep too small" in whole-circuit runs
 ----------------------------------------------
@@ -117,13 +121,30 @@ phi3, where S5 closes in both channels and both latches reset inside one step,
 and there the starved latch rests at its rail. ``itl4=200`` carried one of
 them through, so Newton converges there, slowly, but it moved the stops of
 other runs and is not in the option set. Weaker drivers for ``P2D``
-and phi3, which spread these edges over a few ns, are the change to try next.
-Both are open.
+and phi3, which spread these edges over a few ns, were the change to try next.
+
+Both were made. The comparator was replaced by one whose latch draws its
+current from a clocked stage at every common mode (Section 5.6), and the phase
+generator was rebuilt with a weak ``P2D`` driver and slow stages behind every
+ramp (Section 2.7). A cut-down deck of the new comparator alone, 200 cycles
+with ideal windows and a differential input ramped slowly through zero, then
+showed the last mechanism. Where the input is a few µV, the latch regenerates
+from its metastable point, and a step near its time constant makes the Newton
+matrix nearly singular. The iterates that were recorded at such a step
+(``reltol=1e-3``, fast, mid-rail) wandered between 2 and 35 V on the latch
+nodes for ten iterations, the retry started from there, jumped to 2 kV, and
+the gate current of the model returned NaN. At ``reltol=1e-4`` the same deck
+finished at slow, tt and fast and at 0.1, 0.5 and 0.9 of VDD (six runs of
+200 cycles), and at ``reltol=1e-3`` one of six stopped. Every decision near
+zero input carries this risk, so the option set keeps ``reltol=1e-4``.
 
 1.3 Option set
 --------------
 
-``signoff/monsil.toml`` sets ``method=gear reltol=1e-4 abstol=1e-10``.
+``signoff/monsil.toml`` and ``signoff/core.toml`` set
+``method=gear reltol=1e-4 abstol=1e-10``. Every figure of the README comes
+from runs at this set, so it is the reference against which looser sets were
+tried.
 
 .. list-table::
    :header-rows: 1
@@ -132,30 +153,39 @@ Both are open.
      - Reason
    * - ``method=gear``
      - The trapezoidal rule rang on the gate nodes that PSP adds inside each
-       device, and these rings held the step at tens of ps.
+       device. With the present comparator, a conversion run at fast and
+       r = −0.8 with ``method=trap reltol=1e-3`` stopped at 25.4 µs, after
+       node voltages alternated by ±20 mV from one point to the next.
    * - ``reltol=1e-4``
-     - At ``reltol=1e-3`` (with ``itl4=200``), conversion runs at tt (r = 0
-       and −0.8) and slow (r = −0.8) stopped at 234, 186 and 59 µs.
+     - At ``reltol=1e-3`` the present comparator flipped after deciding, or
+       the run stopped (Sections 1.2 and 5.8). A conversion run at tt and
+       r = −0.8 at ``reltol=1e-3``, with the phase generator of that time,
+       finished but read +10.5 % of span from wrong decisions. Runs at tt
+       (r = −0.8 with larger latch capacitors, and +0.8), at slow (r = −0.8
+       and +0.8) and at fast (r = −0.8) stopped between 84 and 662 µs. ``chgtol=1e-15`` did not help (a stop
+       at 369 µs), nor did ``itl4=40`` or ``maxord=1`` in the cut-down deck.
    * - ``abstol=1e-10``
      - The supply and pin branch currents are a few pA to nA, and at the
        default of 1 pA their convergence test failed at points where every
        node voltage had converged.
 
-At tt and r = 0, runs with ``itl4=10`` and ``itl4=200`` read the same figures
-(error 0 % of span, 100 ones, pole 0.9657, 511.6 nW), with 129515 and 129526
-time points. The comparison against a tighter run (``reltol=1e-5``) of the
-same case is not made yet.
+No run at a tighter tolerance than ``reltol=1e-4`` was made, so the error that
+this set itself leaves in ``error_pct`` is not measured.
 
 1.4 Latches that flip in simulation
 -----------------------------------
 
-With ngspice's default charge tolerance (10 fC), the truncation-error check
-ignores nodes of a few femtofarads, so a step of tens of nanoseconds can cross
-a latch's own clock edge, and with no voltage limiting the latch can settle in
-its other state. START latches lost their state in cycle 1 at tt. Each latch
-node of the START chain and the comparator's slave latch now carries 25 fF of
-cap_cmim, which lifts its charge above the tolerance. They cost area and no
-standby current. The phase generator's own bench keeps ``chgtol=1e-16``.
+The truncation-error check of ngspice weighs a capacitor's charge against a
+tolerance that scales with ``reltol`` and never falls below ``chgtol``
+(10 fC), so it ignores nodes of a few femtofarads, and a step of tens of
+nanoseconds can cross a latch's own clock edge and land in the latch's other
+state. START latches lost their state in cycle 1 at tt in this way. Each
+latch node of START, the comparator's latch and its slave latch therefore
+carries 25 fF of cap_cmim (about 14 fF on ST and STB, with their line load).
+At ``reltol=1e-3`` even 25 fF was not enough: one 3.5 ns step flipped the
+comparator's latch as its window closed and was accepted (Section 5.8). No
+such flip was seen at ``reltol=1e-4``. The phase generator's own bench sets
+``chgtol=1e-16`` in its deck.
 
 1.5 Long-channel stacks
 -----------------------
@@ -226,6 +256,21 @@ Ramps sensed by a short NMOS tripped near its threshold voltage, so t_d fell
 from 142 ns at tt to 59 ns at fast. phi1' is now a ramp that nothing senses,
 and its delay is the time the ramp takes to turn the DAC switch on.
 
+2.7 Rebuilt phase generator
+---------------------------
+
+The phase generator went from 82 to 56 transistors. Each delay is one long
+device charging a small capacitor, the stage that senses it is itself slow,
+and only then comes a fast stage. The clock gate is folded into the phi1 and
+phi2 gates, and START is two set-only latches instead of four 10-MOS cells.
+phi3 is now the comparator's evaluation window (Section 5.7). In a first
+version the long NMOS sat at the bottom of the phi1 NAND3 stack, and when EN
+rose its channel charge drove the floating node above it to 4.6 V at fast,
+the hazard of Section 1.5. It now sits on the output and takes the input that
+arrives last. The phase generator bench reads t_nov of 9.6 to 12.7 ns, a
+phi2' lag of at least 9.1 ns, t_d of at least 131 ns and a window of 32.8 to
+48.3 ns over the three corners (schematic).
+
 3 Filter channel and header
 ===========================
 
@@ -291,8 +336,8 @@ in standby. It is now 0.5 µm × 0.13 µm.
 
 The comparator bench reads an offset within ±0.05 mV at every corner with
 nominal models, but fixed-seed mismatch samples of the first comparator at tt
-had offsets beyond ±8 mV at some common mode, against a share of 9.6 mV. This
-is open, and listed in ``signoff/pending``.
+had offsets beyond ±8 mV at some common mode, against a share of 9.6 mV. The
+comparator was replaced (Section 5.6).
 
 5.5 Input gate current at the fast corner
 -----------------------------------------
@@ -301,7 +346,59 @@ At ff, 70 C and 1.32 V, each NMOS input device (8 µm × 1 µm) draws about
 17 nA of gate current from its C0 at an input common mode of 0.9 of VDD.
 Their difference acts as an extra leak of the filter. The conversion run at fast and r = −0.8 fits a pole
 of 0.9326 against 0.9666 in the channel bench, and reads +2.5 % of span
-against a limit of 2 %. This is open, and listed in ``signoff/pending``.
+against a limit of 2 %. The present comparator leaves its input pairs
+unbiased outside a short window (Section 5.7).
+
+5.6 Starved latches and the rail-to-rail comparator
+---------------------------------------------------
+
+The two StrongARM latches of Sections 5.1 and 5.2 each put their input pair
+in series with their latch. At the ends of the common-mode range one pair is
+starved, and its latch creeps near its metastable point for 100 to 200 ns in
+every cycle. That was the cause of the whole-circuit stops at tt (Section
+1.2). The comparator now has one latch that never depends on the input pair
+for its current. An NMOS and a PMOS integrating preamplifier, each with a
+starved tail for gain, run side by side. Where only the NMOS pair conducts, a
+PMOS pair driven by its outputs carries the decision into the PMOS
+preamplifier's outputs, which rise to VDD at every common mode and clock a
+StrongARM stage. A NAND latch holds the select. The comparator has 52 MOS
+against 70.
+
+A bench of the bare preamplifiers and latch with ideal windows, at slow and
+fixed-seed mismatch (16 samples each), read 3σ offsets of 6.6 mV at 0.1 and
+9.5 mV at 0.9 of VDD with the first sizes, the transfer pair taking the
+largest share. Both tails were then starved (0.3 µm × 2 µm NMOS, 0.5 µm ×
+2 µm PMOS), which holds each pair near threshold and raises its gain, and
+with smaller transfer and foot devices 8 samples read 3σ of 5.5 and 6.0 mV.
+The comparator bench gives the figures of the present netlist.
+
+5.7 Evaluation window and gate current
+--------------------------------------
+
+The preamplifiers run only while P3B is high, 33 to 48 ns from the rise of
+phi1 over the corners, and between windows the drains and the tail node of
+the NMOS pair are precharged to VDD and those of the PMOS pair discharged to
+VSS. Neither pair is then inverted for more than about 1 % of a cycle, where
+the NMOS pair of the first comparator stayed inverted for the whole of phi1
+(Section 5.5). The conversion run at fast and r = −0.8 is the run that shows
+the effect on the transfer. The phase generator makes the window as its phi3,
+which is therefore no longer inside phi2.
+
+5.8 Latch flipped as the window closed
+--------------------------------------
+
+In whole-circuit runs at tt and ``reltol=1e-3`` the master latch decided
+correctly and then flipped as P3B fell, and the slave latch took the flipped
+state (wrong decisions at −0.8 and +0.8, 10.5 % of span at −0.8). Two causes
+were found. The precharge devices of the latch turned on while the feet,
+clocked by the PMOS preamplifier's outputs, were still on, so the precharge
+fought a decided latch. The precharge now waits for P3 to have emptied those
+outputs, through a slow-falling inverter inside the comparator, and lets go
+at once when the window opens. The second cause was numerical: one 3.5 ns
+step crossed the start of the P3B edge and landed on the latch's other state,
+which the step control accepted (Section 1.4). The latch nodes and the
+slave's nodes carry 25 fF of cap_cmim, and the option set keeps
+``reltol=1e-4``.
 
 6 Whole circuit
 ===============
@@ -319,10 +416,41 @@ conversion runs read no overlap and no second rise in a cycle.
 6.2 Top plate beyond the rails at slow and r = +0.8
 ---------------------------------------------------
 
-The conversion run at slow and r = +0.8 (``signoff run`` in CI, schematic)
-finishes with −1 % of span, but both Cs top plates leave the rails by up to
-455 mV in 12 cycles next to the decisions of 0, and the select lies between
-10 and 90 % of VDD at 24 phi1' falls. At that ratio the input common mode is
-0.1 of VDD, where the NMOS latch is starved and regenerates slowly
-(Section 1.2), which may move the select late. The cause is not confirmed and
-no fix is made yet. The row ``top_plate_in_rails`` stays pending with it.
+The conversion run at slow and r = +0.8 of the second netlist finished with
+−1 % of span, but both Cs top plates left the rails by up to 455 mV in 12
+cycles next to the decisions of 0, and the select lay between 10 and 90 % of
+VDD at 24 phi1' falls. At that ratio the input common mode is 0.1 of VDD,
+where the NMOS latch of that comparator was starved and regenerated slowly
+(Section 1.2). The cause was not confirmed before that comparator was
+replaced. With the present comparator and phase generator, every conversion
+run of the sign-off set reads 0 mV of top-plate excursion and no unsettled
+select (extracted core, runs of 21 December).
+
+6.3 Offset at the top of the common-mode range
+----------------------------------------------
+
+With the extracted core, the conversion runs at r = −0.8 read +3.5 % of span
+at tt and fast and +4.0 % at slow, and the loop's decision threshold sits at
+−47 to −49 mV, where r = 0 and +0.8 bracket it within −8 and −20 mV. At that
+ratio the input common mode is 0.9 of the excitation, where only the NMOS
+preamplifier conducts and the transfer pair carries its decision into the
+PMOS preamplifier's outputs. Both stages integrate onto their own nodes, so
+their offset follows the mismatch of those nodes' capacitance times the
+overdrive. The drawn core loads them unequally: dna 10.3 fF against dnb
+11.3 fF, dpa 11.4 fF against dpb 10.2 fF and oa 15.0 fF against ob 20.7 fF of
+wiring (``signoff extract``). The dn and dp imbalances both favour a
+decision of 1, as the runs show. The same runs with the schematic core (tt and fast, r = −0.8) read +1.0 %
+of span with the threshold at +0.5 and +1.0 mV, so the drawn core, not the
+circuit, adds the offset. The fix is symmetric
+routing of these three node pairs in ``layout/core.py``, which is not made
+yet.
+
+6.4 Standby current of the comparator
+-------------------------------------
+
+The standby run at fast reads 55.4 nA against 50 nA, where the previous
+comparator gave 29.9 nA in total. An operating point of the comparator alone
+at fast with EN low puts 14.8 nA through each latch foot, xia and xib
+(2 µm × 1 µm, off), whose drains the precharge holds at VDD between windows.
+In this kit a long NMOS leaks more. A stacked or shorter foot, or no
+precharge of the feet's drains, is the fix to try next.

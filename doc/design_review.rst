@@ -51,7 +51,7 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - Every deck sets a maximum step of 40 ns, and every conversion and
        standby run prints its CPU seconds.
      - ``cpu_s`` of every conversion and standby run. A conversion run takes
-       about 24 minutes of CPU at each corner, against an aim of about 4
+       about 20 minutes of CPU at each corner, against an aim of about 4
        (finding W1, design notes, Section 1.1).
    * - R4
      - During START both filter states are equal, so a free decision would be
@@ -92,8 +92,9 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - Slave latches transparent on phi1' let the old and new DAC enables
        overlap while the select crosses.
      - serious
-     - The slave latch takes the decision while phi1 is high and holds it
-       through phi3. The select and its own inverse steer the phi1' ramp onto
+     - The slave latch takes the decision in the comparator's evaluation
+       window at the start of phi1 and holds it until the next window. The
+       select and its own inverse steer the phi1' ramp onto
        one pair of enables through transmission gates and hold the other pair
        off, so both can't be high together.
      - Rows ``dac_enables_exclusive`` and ``dac_enables_once`` at r = −0.8, 0
@@ -111,11 +112,13 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        24.6 mV high gives 7 ones in 8 and an error of −2.5 % of span, and
        mismatch is run only at r = 0, where the dead zone hides it.
      - serious
-     - Open. The comparator must hold its random 3-sigma plus systematic
-       offset within 9.6 mV. Its bench meets the systematic part, but
-       fixed-seed mismatch samples exceed ±8 mV (design notes, Section 5.4).
-     - Mismatch runs at r = −0.8 and +0.8 are listed as not built in
-       ``signoff/pending`` (``full_scale_mismatch``).
+     - The comparator must hold its random 3-sigma plus systematic offset
+       within 9.6 mV. The comparator bench at slow over 15 fixed-seed samples
+       reads a 3σ offset of 6.0, 4.5 and 14.5 mV at 0.1, 0.5 and 0.9 of
+       VDD (schematic), so the upper common mode is open, and the drawn core
+       adds about 48 mV there (design notes, Section 6.3).
+     - Mismatch runs at r = −0.8 and +0.8 (``make fullscale``) are not run
+       yet and are listed in ``signoff/pending`` (``full_scale_mismatch``).
    * - C2
      - At r = 0 the late pattern only alternates, so the pole and both steps
        can't all be fitted from cycles 148 to 247, and the band is arbitrary.
@@ -142,53 +145,67 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        netlist or options.
      - fatal
      - phi1' became a pair of ramps that only drive switch gates, and every
-       stage that senses a slow ramp has a slow edge of its own. Open: three
-       of the ten nominal runs still stop, where a starved comparator latch
-       regenerates slowly (tt) and at the start of phi3 (slow), and a run
-       takes about 24 minutes of CPU against an aim of about 4 (design
-       notes, Sections 1.1 to 1.3).
-     - Every conversion run of ``signoff/monsil.toml``, with ``cpu_s``.
+       stage that senses a slow ramp has a slow edge of its own. The starved
+       comparator latches that regenerated slowly were replaced by one latch
+       that always has full drive (design notes, Section 5.6), and the phase
+       generator went from 82 to 56 transistors. The option set stays at
+       ``reltol=1e-4``, because looser sets gave wrong decisions or stops
+       (Sections 1.2 and 1.3). Open: a run takes about 20 minutes of CPU,
+       against an aim of about 4.
+     - Every conversion run of ``signoff/monsil.toml`` finishes, with
+       ``cpu_s`` (README, Section 1).
    * - W2
      - Both Cs top plates fell to −0.43 V at the phi2 rise, because S5 closed
        before S2.
      - serious
      - S5 runs on phi2', delayed from phi2 on both edges, and phi1 waits for
        phi2' to fall.
-     - Phase generator bench (least phi2-to-phi2' lag at both edges, at least
-       5 ns); row ``top_plate_in_rails`` at three ratios and three corners.
+     - Phase generator bench (least phi2-to-phi2' lag 9.1 ns at fast, both
+       edges); row ``top_plate_in_rails`` at three ratios and three corners
+       (0 mV).
    * - W3
      - Both DAC enables of a channel were above VDD/2 at three instants.
      - serious
      - Enables steered by transmission gates from the select and its own
        inverse, exclusive by construction (finding R8).
      - Rows ``dac_enables_exclusive`` and ``dac_enables_once`` at three
-       ratios and three corners.
+       ratios and three corners (0 and 0).
    * - W4
      - The fitted pole read 0.9925 against 30/31.
      - serious
-     - The conversion bench prints its fitted pole. The conversion run at tt
-       and r = 0 fits 0.9657 against 0.9668 in the channel bench. Open: the
-       channel bench with the comparator's input devices on C0 is not built.
-     - ``pole`` of every conversion run. At fast and r = −0.8 it reads
-       0.9326 (finding W7).
+     - The conversion bench prints its fitted pole, 0.9665 to 0.9676 at every
+       corner and ratio but fast and r = −0.8 (0.9628), against 0.9673 in the
+       channel bench at tt. Open: the channel bench still loads C0 with a
+       capacitor for the comparator, and the project row that compares the
+       two poles is not written.
+     - ``pole`` of every conversion run; ``pole_match`` in
+       ``signoff/pending``.
    * - W5
      - Mismatch samples put the comparator's offset beyond ±8 mV.
      - serious
-     - Open. The comparator's devices are not yet sized for matching.
-     - Listed in ``signoff/pending`` (``full_scale_mismatch``).
+     - The comparator was replaced, with its input pairs, transfer pair and
+       latch sized for matching (design notes, Section 5.6).
+     - ``signoff sim signoff/monsil.toml comparator --corner slow
+       --samples 16`` (15 samples read back): 3σ of 6.0, 4.5 and 14.5 mV at
+       0.1, 0.5 and 0.9 of VDD, with means of −0.7, +0.9 and +1.3 mV. Open at
+       0.9 of VDD; the rows that judge it are not written yet
+       (``comparator_offset`` in ``signoff/pending``).
    * - W6
      - 25 fF latch capacitors in the phase generator.
      - minor
-     - Kept, with a comment that says what they are for (design notes,
-       Section 1.4).
-     - Design note.
+     - Kept, each with a comment that says what it is for, and the phase
+       generator's deck sets its own ``chgtol`` (design notes, Section 1.4).
+     - Design note; phase generator bench.
    * - W7
      - Gate current of the comparator's NMOS input devices leaks C0 at the
        fast corner.
      - fatal
-     - Open. The input devices are not yet sized for gate current.
-     - Row ``transfer_error`` at r = −0.8 at the fast corner reads +2.5 % of
-       span, listed in ``signoff/pending``.
+     - The input pairs rest with their drains and tail at the rail that their
+       gates can't invert, and conduct only in a window of 33 to 48 ns
+       (design notes, Section 5.7).
+     - Row ``transfer_error`` at r = −0.8 at fast reads +3.5 % of span, the
+       same as at tt, with a fitted pole of 0.9628 against 0.9674 at tt. The
+       row is missed at every corner for the offset of Section 6.3.
    * - W8
      - An agreement bench of five transistor runs in series exceeds the time
        limit of one run.

@@ -53,11 +53,4 @@ xs6p  V     STB   X     VDD   sg13_lv_pmos w=0.3u  l=0.13u
 * capacitor corners.
 xcs   top   bot   cap_cmim w=6.27u l=6.27u
 xc0   V     VSS   cap_cmim w=6.27u l=6.27u m=30
-
-*-------------------------------------------------------------------------------
-* Wire loads
-*-------------------------------------------------------------------------------
-xwtop top   VSS   cparasitic c=1f
-xwv   V     VSS   cparasitic c=3f
-
 .ends channel

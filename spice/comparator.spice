@@ -1,138 +1,113 @@
 *-------------------------------------------------------------------------------
-* comparator.spice   dynamic latch comparator with slave latches
+* comparator.spice   rail-to-rail dynamic comparator with slave latch
 *-------------------------------------------------------------------------------
-.subckt comparator VP VN P1 P1B P1D P1DB P3 P3B ST STB Y YB DH DHB DL DLB BS VDD VSS
+.subckt comparator VP VN P1D P1DB P3 P3B STB Y YB DH DHB DL DLB BS VDD VSS
 
 *-------------------------------------------------------------------------------
-* Gating
+* NMOS integrating preamplifier
 *-------------------------------------------------------------------------------
-* Both latches evaluate while phi1 is high and START low. tailn switches the
-* NMOS latch, tailp its complement switches the PMOS latch.
-xtn1     tailn   P1B     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xtn2     tailn   ST      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xtp1     tsp     ST      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xtp2     tailn   P1B     tsp     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xtin     tailp   tailn   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xtip     tailp   tailn   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+* The preamplifiers run only while P3B is high, a few tens of ns at the start
+* of phi1. Between windows every node of an input device rests at the rail
+* its gate can't invert, so the pairs draw almost no gate current from C0.
+xn1a     dna    VP     tn     VSS  sg13_lv_nmos w=4u    l=2u   ng=2  $ Pelgrom area for offset
+xn1b     dnb    VN     tn     VSS  sg13_lv_nmos w=4u    l=2u   ng=2  $ Pelgrom area for offset
+xnt      tn     P3B    VSS    VSS  sg13_lv_nmos w=0.3u  l=2u   $ starved tail, holds the pair near threshold for gain
+xnpa     dna    P3B    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xnpb     dnb    P3B    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xnpt     tn     P3B    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
 
 *-------------------------------------------------------------------------------
-* NMOS-input latch, precharged high on phi3
+* PMOS integrating preamplifier
 *-------------------------------------------------------------------------------
-* The input common mode runs from 0.1 to 0.9 of the excitation, and at 1.08 V
-* no single stack of an input pair and a latch pair has headroom over all of
-* it. The NMOS latch decides in the upper part, the PMOS latch in the lower,
-* and both in between. Each rests at its own rail, where it reads undecided,
-* so neither drives the slaves until it has tipped.
-xnia     nxa     VP      nt      VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-xnib     nxb     VN      nt      VSS  sg13_lv_nmos w=8u    l=1u    ng=4  $ Pelgrom area for offset
-xnt      nt      tailn   VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u  $ gating device, short against standby leakage
-xnla     na      nb      nxa     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
-xnlb     nb      na      nxb     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
-xnpa     na      nb      VDD     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
-xnpb     nb      na      VDD     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
-xnra     na      P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xnrb     nb      P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xnrxa    nxa     P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xnrxb    nxb     P3B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xp1a     dpa    VP     tp     VDD  sg13_lv_pmos w=4u    l=1u   ng=2  $ Pelgrom area for offset
+xp1b     dpb    VN     tp     VDD  sg13_lv_pmos w=4u    l=1u   ng=2  $ Pelgrom area for offset
+xpt      tp     P3     VDD    VDD  sg13_lv_pmos w=0.5u  l=2u   $ starved tail, as for the NMOS pair
+xpna     dpa    P3     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xpnb     dpb    P3     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xpnt     tp     P3     VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* In the upper part of the common-mode range only the NMOS pair conducts, and
+* these devices carry its decision into the PMOS pair's outputs.
+xxa      dpa    dnb    VDD    VDD  sg13_lv_pmos w=2u    l=1u   $ area for offset
+xxb      dpb    dna    VDD    VDD  sg13_lv_pmos w=2u    l=1u   $ area for offset
 
 *-------------------------------------------------------------------------------
-* PMOS-input latch, discharged low on phi3
+* Latch
 *-------------------------------------------------------------------------------
-xpia     pya     VN      pt      VDD  sg13_lv_pmos w=4u    l=0.75u ng=2  $ Pelgrom area for offset
-xpib     pyb     VP      pt      VDD  sg13_lv_pmos w=4u    l=0.75u ng=2  $ Pelgrom area for offset
-xpt      pt      tailp   VDD     VDD  sg13_lv_pmos w=2u    l=0.5u  $ gating device
-xpla     pa      pb      pya     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
-xplb     pb      pa      pyb     VDD  sg13_lv_pmos w=1u    l=0.5u  $ length against mismatch of l
-xpna     pa      pb      VSS     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
-xpnb     pb      pa      VSS     VSS  sg13_lv_nmos w=1u    l=0.5u  $ length against mismatch of l
-xpra     pa      P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xprb     pb      P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xprya    pya     P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xpryb    pyb     P3      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* A StrongARM stage clocked by dpa and dpb themselves. They rise to VDD at
+* every common mode, so the latch always regenerates at full gate drive and
+* never creeps near its metastable point.
+xia      xa     dpa    VSS    VSS  sg13_lv_nmos w=2u    l=1u   $ area for offset
+xib      xb     dpb    VSS    VSS  sg13_lv_nmos w=2u    l=1u   $ area for offset
+xlna     oa     ob     xa     VSS  sg13_lv_nmos w=1u    l=0.5u $ length against mismatch of l
+xlnb     ob     oa     xb     VSS  sg13_lv_nmos w=1u    l=0.5u $ length against mismatch of l
+xlpa     oa     ob     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.5u $ length against mismatch of l
+xlpb     ob     oa     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.5u $ length against mismatch of l
+xra      oa     p3d    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xrb      ob     p3d    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xrxa     xa     p3d    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xrxb     xb     p3d    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+
+* The latch precharge waits for P3 to have emptied dpa and dpb, so it never
+* fights a foot that is still on and can't flip a decided latch as the window
+* closes. It lets go at once when the window opens.
+xpdn     p3d    P3     VSS    VSS  sg13_lv_nmos w=0.15u l=1u   $ slow fall, the precharge delay
+xpdp     p3d    P3     VDD    VDD  sg13_lv_pmos w=0.6u  l=0.13u
 
 *-------------------------------------------------------------------------------
-* Slave latches
+* Slave latch
 *-------------------------------------------------------------------------------
-* VP above VN pulls na low in the NMOS latch and pa high in the PMOS latch.
-* set = not na or (pa and nb), rst = not nb or (pb and na): the NMOS latch
-* decides wherever it has tipped, and the PMOS latch only where the NMOS latch
-* rests, so the two can never set and reset together. At rest every gate
-* here sits in the same state whatever the last decision was, so the latch
-* outputs see no load that remembers it.
-xg1n1    g1      pa      g1n     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xg1n2    g1n     nb      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xg1p1    g1      pa      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xg1p2    g1      nb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xg2n1    g2      pb      g2n     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xg2n2    g2n     na      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xg2p1    g2      pb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xg2p2    g2      na      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xsetn1   set     na      setn    VSS  sg13_lv_nmos w=0.15u l=0.13u
-xsetn2   setn    g1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xsetp1   set     na      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xsetp2   set     g1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xrstn1   rst     nb      rstn    VSS  sg13_lv_nmos w=0.15u l=0.13u
-xrstn2   rstn    g2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xrstp1   rst     nb      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-xrstp2   rst     g2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
-
-* Cross-coupled NOR pair: Y = not (rst or YB), YB = not (set or Y or ST).
-* START clears YB and so sets Y.
-xyn1     Y       rst     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xyn2     Y       YB      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xyp1     yp1     rst     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xyp2     Y       YB      yp1     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xybn1    YB      set     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xybn2    YB      Y       VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xybn3    YB      ST      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xybp1    ybp1    set     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xybp2    ybp2    Y       ybp1    VDD  sg13_lv_pmos w=0.6u  l=0.3u
-xybp3    YB      ST      ybp2    VDD  sg13_lv_pmos w=0.6u  l=0.3u
+* VP above VN pulls ob low. Y = not (ob and YB and STB), YB = not (oa and Y).
+* Both master outputs rest high, which holds the last decision. The NMOS
+* stacks are strong and the PMOS weak, so the common dip of both outputs at
+* the start of a decision reads as high.
+xyn1     Y      ob     yn1    VSS  sg13_lv_nmos w=0.5u  l=0.13u
+xyn2     yn1    YB     yn2    VSS  sg13_lv_nmos w=0.5u  l=0.13u
+xyn3     yn2    STB    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
+xyp1     Y      ob     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xyp2     Y      YB     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xyp3     Y      STB    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xybn1    YB     oa     ybn1   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+xybn2    ybn1   Y      VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
+xybp1    YB     oa     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xybp2    YB     Y      VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
 *-------------------------------------------------------------------------------
 * DAC enables and bitstream
 *-------------------------------------------------------------------------------
 * The select steers the phi1' ramps onto one enable pair and holds the other
-* pair off. Every steering gate is driven by Y and its own inverse, never by
-* YB, which falls together with Y in the slaves' forbidden state, so DH and DL
-* are exclusive by construction. Each DAC switch turns on over t_d. Both
-* latches have decided long before the ramps reach a threshold, and the slaves
-* hold until phi3.
-xyin     ynot    Y       VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xyip     ynot    Y       VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
+* pair off. Every steering gate is driven by Y and its own inverse, so DH and
+* DL are exclusive by construction. The slave has decided long before the
+* ramps reach a threshold.
+xyin     ynot   Y      VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xyip     ynot   Y      VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 
-xdhtn    DH      Y       P1D     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdhtp    DH      ynot    P1D     VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xdhof    DH      ynot    VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xdhbtn   DHB     Y       P1DB    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdhbtp   DHB     ynot    P1DB    VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xdhbof   DHB     Y       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xdhtn    DH     Y      P1D    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdhtp    DH     ynot   P1D    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdhof    DH     ynot   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xdhbtn   DHB    Y      P1DB   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdhbtp   DHB    ynot   P1DB   VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdhbof   DHB    Y      VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
-xdltn    DL      ynot    P1D     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdltp    DL      Y       P1D     VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xdlof    DL      Y       VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xdlbtn   DLB     ynot    P1DB    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xdlbtp   DLB     Y       P1DB    VDD  sg13_lv_pmos w=0.3u  l=0.13u
-xdlbof   DLB     ynot    VDD     VDD  sg13_lv_pmos w=0.3u  l=0.3u
+xdltn    DL     ynot   P1D    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdltp    DL     Y      P1D    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdlof    DL     Y      VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+xdlbtn   DLB    ynot   P1DB   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xdlbtp   DLB    Y      P1DB   VDD  sg13_lv_pmos w=0.3u  l=0.13u
+xdlbof   DLB    ynot   VDD    VDD  sg13_lv_pmos w=0.3u  l=0.3u
 
 * bitstream buffer
-xbufn    BS      ynot    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u
-xbufp    BS      ynot    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.3u
-
+xbufn    BS     ynot   VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+xbufp    BS     ynot   VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 *-------------------------------------------------------------------------------
-* Estimated wire loads
+* Latch node capacitors
 *-------------------------------------------------------------------------------
-xwna     na      VSS  cparasitic c=2f
-xwnb     nb      VSS  cparasitic c=2f
-xwpa     pa      VSS  cparasitic c=2f
-xwpb     pb      VSS  cparasitic c=2f
-xwy      Y       VSS  cparasitic c=1f
-xwyb     YB      VSS  cparasitic c=1f
-
-* These capacitors are for the simulator. A slave node of a few fF is
-* invisible to ngspice's step control at its default charge tolerance, and a
-* long step can land on the latch's other state. 25 fF makes such a flip a
-* truncation error that ngspice rejects. They cost about 18 nW.
-xcy      Y       VSS  cap_cmim w=4u l=4u
-xcyb     YB      VSS  cap_cmim w=4u l=4u
+* These are for the simulator. A latch node of a few fF is invisible to
+* ngspice's step control at its default charge tolerance, and a long step over
+* the end of the window can land on the latch's other state. 25 fF makes such
+* a flip a truncation error that ngspice rejects. They cost about 20 nW.
+xcoa     oa     VSS  cap_cmim w=4u l=4u
+xcob     ob     VSS  cap_cmim w=4u l=4u
+xcy      Y      VSS  cap_cmim w=4u l=4u
+xcyb     YB     VSS  cap_cmim w=4u l=4u
 .ends comparator
