@@ -400,6 +400,21 @@ which the step control accepted (Section 1.4). The latch nodes and the
 slave's nodes carry 25 fF of cap_cmim, and the option set keeps
 ``reltol=1e-4``.
 
+5.9 Comparator bench
+--------------------
+
+The comparator bench (three copies at 0.1, 0.5 and 0.9 of VDD on C0 through
+250 kΩ, phases from sources) finishes at every corner. With nominal models it
+reads offsets below 0.01 mV, a resolve time of 6.8, 9.3 and 5.7 ns at tt,
+slow and fast, and no DAC overlap, START or output error. It also shows
+three faults that are open. The threshold moves with the last decision by
+1.0 to 2.5 mV at 0.9 of VDD (hysteresis). The comparator draws 169 nW at tt
+against 120 nW in the power budget, and 36 nA in standby at fast against its
+10 nA share (Section 6.4). Over 16 fixed-seed samples at slow, the 3σ offset
+is 6.0, 4.7 and 14.4 mV at the three common modes. The deck needs a step limit
+of 20 ns: at 50 ns a run at fast of an earlier netlist stopped at the start
+of a window.
+
 6 Whole circuit
 ===============
 

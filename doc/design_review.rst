@@ -51,7 +51,7 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - Every deck sets a maximum step of 40 ns, and every conversion and
        standby run prints its CPU seconds.
      - ``cpu_s`` of every conversion and standby run. A conversion run takes
-       about 20 minutes of CPU at each corner, against an aim of about 4
+       13 to 18 minutes of CPU in CI, against an aim of about 4
        (finding W1, design notes, Section 1.1).
    * - R4
      - During START both filter states are equal, so a free decision would be
@@ -113,8 +113,8 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        mismatch is run only at r = 0, where the dead zone hides it.
      - serious
      - The comparator must hold its random 3-sigma plus systematic offset
-       within 9.6 mV. The comparator bench at slow over 15 fixed-seed samples
-       reads a 3σ offset of 6.0, 4.5 and 14.5 mV at 0.1, 0.5 and 0.9 of
+       within 9.6 mV. The comparator bench at slow over 16 fixed-seed samples
+       reads a 3σ offset of 6.0, 4.7 and 14.4 mV at 0.1, 0.5 and 0.9 of
        VDD (schematic), so the upper common mode is open, and the drawn core
        adds about 48 mV there (design notes, Section 6.3).
      - Mismatch runs at r = −0.8 and +0.8 (``make fullscale``) are not run
@@ -150,7 +150,7 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        that always has full drive (design notes, Section 5.6), and the phase
        generator went from 82 to 56 transistors. The option set stays at
        ``reltol=1e-4``, because looser sets gave wrong decisions or stops
-       (Sections 1.2 and 1.3). Open: a run takes about 20 minutes of CPU,
+       (Sections 1.2 and 1.3). Open: a run takes 13 to 18 minutes of CPU,
        against an aim of about 4.
      - Every conversion run of ``signoff/monsil.toml`` finishes, with
        ``cpu_s`` (README, Section 1).
@@ -186,10 +186,10 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - The comparator was replaced, with its input pairs, transfer pair and
        latch sized for matching (design notes, Section 5.6).
      - ``signoff sim signoff/monsil.toml comparator --corner slow
-       --samples 16`` (15 samples read back): 3σ of 6.0, 4.5 and 14.5 mV at
-       0.1, 0.5 and 0.9 of VDD, with means of −0.7, +0.9 and +1.3 mV. Open at
-       0.9 of VDD; the rows that judge it are not written yet
-       (``comparator_offset`` in ``signoff/pending``).
+       --samples 16``: mean and 3σ of −0.6 and 6.0 mV, +0.7 and 4.7 mV, and
+       +1.6 and 14.4 mV at 0.1, 0.5 and 0.9 of VDD, so the offset spans
+       −12.8 to +16.0 mV at 0.9 of VDD. Open there; the rows that judge it
+       are not written yet (``comparator_offset`` in ``signoff/pending``).
    * - W6
      - 25 fF latch capacitors in the phase generator.
      - minor

@@ -104,8 +104,9 @@ xbufp    BS     ynot   VDD    VDD  sg13_lv_pmos w=0.6u  l=0.3u
 *-------------------------------------------------------------------------------
 * These are for the simulator. A latch node of a few fF is invisible to
 * ngspice's step control at its default charge tolerance, and a long step over
-* the end of the window can land on the latch's other state. 25 fF makes such
-* a flip a truncation error that ngspice rejects. They cost about 20 nW.
+* the end of the window can land on the latch's other state. With 25 fF and
+* reltol=1e-4 no such flip was seen, where reltol=1e-3 still let one through.
+* They cost about 20 nW.
 xcoa     oa     VSS  cap_cmim w=4u l=4u
 xcob     ob     VSS  cap_cmim w=4u l=4u
 xcy      Y      VSS  cap_cmim w=4u l=4u

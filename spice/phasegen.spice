@@ -130,8 +130,8 @@ xsip     STB     ST      VDD     VDD  sg13_lv_pmos w=0.5u  l=0.3u
 * These capacitors are for the simulator. At ngspice's default charge
 * tolerance a latch node of a few fF is invisible to the step control, and a
 * long step can land on the latch's other state. About 25 fF, with the line
-* load on ST and STB, makes such a flip a truncation error that ngspice
-* rejects. They cost area and no active power.
+* load on ST and STB, makes such a flip large enough for the step control to
+* see at reltol=1e-4. They cost area and no active power.
 xcab     armedb  VSS     cap_cmim w=4u l=4u
 xca      armed   VSS     cap_cmim w=4u l=4u
 xcst     ST      VSS     cap_cmim w=3u l=3u

@@ -13,18 +13,18 @@ monsil is a duty-cycled, ratiometric digitizer for a twin-NTC resistive bridge o
 
 ## 1 Results
 
-The figures below come from ngspice 45 on the kit's models at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The whole-circuit figures simulate the core from its drawn and extracted layout (`make layout`, extracted by `signoff`), with the header and the phase generator as schematics. They come from the conversion and standby decks of `signoff/monsil.toml`, run with the same netlists and options outside `signoff` (the runs of 21 December, eleven at a time on eight cores) before CI ran them. A conversion run covers 248 cycles from EN rising.
+The figures below come from ngspice 45 on the kit's models at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The whole-circuit figures simulate the core from its drawn and extracted layout (`make layout`, extracted by `signoff`), with the header and the phase generator as schematics. They come from `signoff run signoff/monsil.toml` in CI on 21 December (commit 8dc17c0), which read the same figures as the runs made with the same decks outside `signoff` before it. signoff's own table calls these rows "on the schematic", because the header and the phase generator have no layout; the core in them is the extracted netlist. A conversion run covers 248 cycles from EN rising, and the 16 mismatch samples of `transfer_error_mismatch` (all 0 % of span at tt and r = 0) are left out of the table.
 
 The table below gives the figures of the specification's rows and of the conversion bench, each from the extracted core unless it says schematic.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | transfer error at r = −0.8 (% of span) | +3.5 | +4.0 | +3.5 | ±2 |
-| transfer error at r = −0.8, schematic core (% of span) | +1.0 | | +1.0 | ±2 |
+| transfer error at r = −0.8, schematic core, outside CI (% of span) | +1.0 | | +1.0 | ±2 |
 | transfer error at r = 0 (% of span) | 0 | 0 | 0 | ±2, and ±0.75 at tt |
 | transfer error at r = +0.8 (% of span) | −0.5 | −0.5 | −0.5 | ±2 |
 | transfer error at r = +0.8 with 1 kΩ force line (% of span) | −0.5 | | | ±2 |
-| core alone at r = +0.8, phases from the bench (% of span) | −1.0 | | | ±2 |
+| core alone at r = +0.8, phases from the bench (% of span) | −1.0 | −1.0 | −1.0 | ±2 |
 | wake-up, worst of three ratios (cycles) | 2 | 2 | 2 | ≤ 48 |
 | active power at r = 0 (nW) | 596 | 459 | 896 | ≤ 1000 at tt (500 stretch) |
 | standby current, worst of four EN drops (nA) | | | 55.4 | ≤ 50 |
@@ -35,11 +35,11 @@ The table below gives the figures of the specification's rows and of the convers
 | DAC enables both high, or a second rise | 0 | 0 | 0 | 0 |
 | fitted filter pole at r = 0 | 0.9672 | 0.9665 | 0.9673 | |
 | fitted filter pole at r = −0.8 | 0.9674 | 0.9676 | 0.9628 | |
-| CPU of one conversion run at r = 0 (s) | 1234 | 1257 | 1180 | |
+| CPU of one conversion run at r = 0, eight runs on eight cores (s) | 998 | 1054 | 975 | |
 
-Every conversion run finishes at every corner and ratio. At r = −0.8 the comparator of the extracted core decides as if offset by about 48 mV, and the error is +3.5 to +4 % of span, where the schematic core reads +1.0 % (design notes, Section 6.3). The standby current is over its limit through the leakage of two latch devices of the comparator (Section 6.4). Both are open. The CPU seconds were taken with eleven runs sharing eight cores, so a run alone is faster.
+Every conversion run finishes at every corner and ratio. At r = −0.8 the comparator of the extracted core decides as if offset by about 48 mV, and the error is +3.5 to +4 % of span, where the schematic core reads +1.0 % (design notes, Section 6.3). The standby current is over its limit through the leakage of two latch devices of the comparator (Section 6.4). Both are open.
 
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`), with 13714 µm² and 3.85 fF of wiring on each Cs top plate, of which the plate's own edge gives 2.15 fF. A picture is in `doc/core_layout.png`.
+The drawn core alone signs off (SIGNOFF PASS for `signoff/core.toml` in the same CI run): DRC and LVS pass, and the core bench reads −1.0 % of span at r = +0.8 at every corner on the extracted netlist. It takes 13714 µm² and 3.85 fF of wiring on each Cs top plate, of which the plate's own edge gives 2.15 fF. A picture is in `doc/core_layout.png`.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its reason and figure. The model, the decimator and its flow are not built yet.
 
