@@ -8,7 +8,7 @@
 *-------------------------------------------------------------------------------
 * The preamplifiers run only while P3B is high, a few tens of ns at the start
 * of phi1. Between windows every node of an input device rests at the rail
-* its gate can't invert, so the pairs draw almost no gate current from C0.
+* its gate can't invert, to keep the pairs' gate current off C0.
 xn1a     dna    VP     tn     VSS  sg13_lv_nmos w=4u    l=2u   ng=2  $ Pelgrom area for offset
 xn1b     dnb    VN     tn     VSS  sg13_lv_nmos w=4u    l=2u   ng=2  $ Pelgrom area for offset
 xnt      tn     P3B    VSS    VSS  sg13_lv_nmos w=0.3u  l=2u   $ starved tail, holds the pair near threshold for gain
@@ -59,8 +59,8 @@ xpdp     p3d    P3     VDD    VDD  sg13_lv_pmos w=0.6u  l=0.13u
 *-------------------------------------------------------------------------------
 * VP above VN pulls ob low. Y = not (ob and YB and STB), YB = not (oa and Y).
 * Both master outputs rest high, which holds the last decision. The NMOS
-* stacks are strong and the PMOS weak, so the common dip of both outputs at
-* the start of a decision reads as high.
+* stacks are strong and the PMOS weak, to keep the common dip of both outputs
+* at the start of a decision from reading as low.
 xyn1     Y      ob     yn1    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 xyn2     yn1    YB     yn2    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 xyn3     yn2    STB    VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
