@@ -1,81 +1,20 @@
-channel testbench: charge equation, top-plate excursion, settling and leakage
+channel testbench: charge equation, top-plate excursion, settling, leakage and pole
 *-------------------------------------------------------------------------------
-* channel.sp   filter channel charge equation and top-plate testbench
+* channel.sp   filter channel charge equation, top-plate and pole testbench
 *-------------------------------------------------------------------------------
 
-*-------------------------------------------------------------------------------
-* Timing
-*-------------------------------------------------------------------------------
-* Cycle k starts at the clock rise t0 + k*tper. Edge starts within a cycle:
-* phi2 falls at 2 ns, phi2' at 10 ns, phi1 rises at 20 ns, phi1 falls 3 ns
-* after the clock fall and the DAC enable 2 ns later, phi2 rises 20 ns after
-* phi1 and phi2' 8 ns after phi2. START falls 1 ns after the DAC enable of
-* cycle 0.
-.param tper   = 3906.25n
-.param t0     = 200n
-.param tedge  = 1n
-.param thalf  = {tper/2}
-.param tp2f   = 2n
-.param tp2df  = 10n
-.param tp1r   = 20n
-.param tp1f   = {thalf + 3n}
-.param tdacf  = {thalf + 5n}
-.param tp2r   = {thalf + 23n}
-.param tp2dr  = {thalf + 31n}
+.include $ROOT/benches/channel_fixture.sp
 
 vdd   vdd   0   {vdd}
 
 *-------------------------------------------------------------------------------
-* Phases and START through 1 kohm
+* Phases, START, window and DAC enables
 *-------------------------------------------------------------------------------
-* Before t0 the sources hold the standby state: phi2 and phi2' high, phi1 low
-* and START high, so every plate is driven at the operating point.
-vp1   sp1   0   pulse(0 {vdd} {t0+tp1r} {tedge} {tedge} {tp1f-tp1r-tedge} {tper})
-vp1b  sp1b  0   pulse({vdd} 0 {t0+tp1r} {tedge} {tedge} {tp1f-tp1r-tedge} {tper})
-vp2   sp2   0   pulse({vdd} 0 {t0+tp2f} {tedge} {tedge} {tp2r-tp2f-tedge} {tper})
-vp2b  sp2b  0   pulse(0 {vdd} {t0+tp2f} {tedge} {tedge} {tp2r-tp2f-tedge} {tper})
-vp2d  sp2d  0   pulse({vdd} 0 {t0+tp2df} {tedge} {tedge} {tp2dr-tp2df-tedge} {tper})
-vp2db sp2db 0   pulse(0 {vdd} {t0+tp2df} {tedge} {tedge} {tp2dr-tp2df-tedge} {tper})
-vst   sst   0   pwl(0 {vdd} {t0+tdacf+1n} {vdd} {t0+tdacf+1n+tedge} 0)
-vstb  sstb  0   pwl(0 0 {t0+tdacf+1n} 0 {t0+tdacf+1n+tedge} {vdd})
-
-rp1   sp1   p1    1k
-rp1b  sp1b  p1b   1k
-rp2   sp2   p2    1k
-rp2b  sp2b  p2b   1k
-rp2d  sp2d  p2d   1k
-rp2db sp2db p2db  1k
-rst   sst   st    1k
-rstb  sstb  stb   1k
-
-*-------------------------------------------------------------------------------
-* DAC enables through 1 kohm
-*-------------------------------------------------------------------------------
-* The enable pair follows the phi1' ramp of the phase generator at tt, which
-* reaches mid-supply 150 ns after phi1 rises and then slows. It drops 2 ns
-* after phi1 falls, so S1 opens before the DAC switch.
-vdac  sdac  0   pwl(0 0 90n {0.3*vdd} 150n {0.5*vdd} 215n {0.7*vdd} 330n {0.9*vdd}
-+                   400n {0.95*vdd} 700n {vdd} {tdacf-tp1r} {vdd}
-+                   {tdacf-tp1r+tedge} 0 {tper} 0) r=0 td={t0+tp1r}
-vdacb sdacb 0   pwl(0 {vdd} 90n {0.7*vdd} 150n {0.5*vdd} 215n {0.3*vdd} 330n {0.1*vdd}
-+                   400n {0.05*vdd} 700n 0 {tdacf-tp1r} 0
-+                   {tdacf-tp1r+tedge} {vdd} {tper} {vdd}) r=0 td={t0+tp1r}
-voff  soff  0   0
-voffb soffb 0   {vdd}
-
-rdac  sdac  dac   1k
-rdacb sdacb dacb  1k
-roff  soff  off   1k
-roffb soffb offb  1k
+xdrv  p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b channelphases
 
 *-------------------------------------------------------------------------------
 * Bridge levels through the cable
 *-------------------------------------------------------------------------------
-.subckt cable source line
-rcable source line 100
-ccable line   0    100p
-.ends cable
-
 vlow  slow  0   {0.1*vdd}
 vmid  smid  0   {0.5*vdd}
 vhigh shigh 0   {0.9*vdd}
@@ -91,8 +30,10 @@ vxf   sxf   0   pwl(0 {0.5*vdd} {t0+tper} {0.5*vdd} {t0+tper+100n} {0.1*vdd})
 *-------------------------------------------------------------------------------
 * One side of the comparator input as through phi2, while V moves, and the
 * core's wire to it. The input pair at rest measures 21.5 to 23 fF at every
-* corner. It is a plain capacitor here, because its gate current belongs to
-* the comparator and would hide the channel's own charge error.
+* corner. The channels below carry it as a plain capacitor, because the
+* comparator's gate current would hide their own charge error and leakage.
+* The pole on the comparator's own input devices is measured on the pairs
+* that follow them.
 .subckt inputload in
 xwire in   0    cparasitic c=2f
 cgate in   0    22f
@@ -154,6 +95,14 @@ xchf  inf  xf  btsf bbf  vf  p1 p1b st stb st stb off offb off offb st stb vdd 0
 xldf  vf   inputload
 
 *-------------------------------------------------------------------------------
+* Pole on the comparator inputs
+*-------------------------------------------------------------------------------
+* one pair and one comparator at each common mode
+xplo  p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b vdd vplo vnlo polepair cm={0.1*vdd}
+xpmid p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b vdd vpmid vnmid polepair cm={0.5*vdd}
+xphi  p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b vdd vphi vnhi polepair cm={0.9*vdd}
+
+*-------------------------------------------------------------------------------
 * Capacitance references
 *-------------------------------------------------------------------------------
 * One unit cell, and the load that V carries besides C0 (its 3 fF wire and the
@@ -169,7 +118,7 @@ xrld  rld   inputload
 *-------------------------------------------------------------------------------
 .control
 set num_threads=1
-save vdd p1 p2 va vp vn vf ina xa btsa inp inn xb bbb
+save vdd p1 p2 va vp vn vf ina xa btsa inp inn xb bbb vplo vnlo vpmid vnmid vphi vnhi
 +    xcha.top xcha.bot xchp.top xchc.top xchd.top xche.top vrcs#branch vrld#branch
 tran 1n 33.6u 0 10n
 
@@ -210,11 +159,15 @@ let ratio = 30 + cload/cs
 * V after each cycle
 *-------------------------------------------------------------------------------
 * V is taken as phi1 falls in cycles 1 to 8, when it has been isolated since
-* phi2 of the cycle before. START ends in cycle 0.
-let samp_a = vector(nsamp)
-let samp_p = vector(nsamp)
-let samp_n = vector(nsamp)
-let samp_f = vector(nsamp)
+* phi2 of the cycle before. START ends in cycle 0. Each comparator-loaded pair
+* gives its difference.
+let samp_a   = vector(nsamp)
+let samp_p   = vector(nsamp)
+let samp_n   = vector(nsamp)
+let samp_f   = vector(nsamp)
+let samp_lo  = vector(nsamp)
+let samp_mid = vector(nsamp)
+let samp_hi  = vector(nsamp)
 let k = 0
 while k < nsamp
   let tfrom = t0 + (k + 1)*tper
@@ -233,10 +186,23 @@ while k < nsamp
       let missing = missing + 1
     end
   end
-  let samp_a[k] = vs_a
-  let samp_p[k] = vs_p
-  let samp_n[k] = vs_n
-  let samp_f[k] = vs_f
+  foreach pair lo mid hi
+    let vs_p$pair = 1e3
+    let vs_n$pair = 1e3
+    meas tran vs_p$pair find v(vp$pair) at=$&tfall > /dev/null
+    meas tran vs_n$pair find v(vn$pair) at=$&tfall > /dev/null
+    if (vs_p$pair > 1e2) | (vs_n$pair > 1e2)
+      echo "error: sample of pair $pair missing"
+      let missing = missing + 1
+    end
+  end
+  let samp_a[k]   = vs_a
+  let samp_p[k]   = vs_p
+  let samp_n[k]   = vs_n
+  let samp_f[k]   = vs_f
+  let samp_lo[k]  = vs_plo - vs_nlo
+  let samp_mid[k] = vs_pmid - vs_nmid
+  let samp_hi[k]  = vs_phi - vs_nhi
   let k = k + 1
 end
 
@@ -253,23 +219,28 @@ end
 *-------------------------------------------------------------------------------
 * Pole
 *-------------------------------------------------------------------------------
-* regression of the cycle step on V, then Cp from C0 + load = ratio*Cs
-let m   = nsamp - 1
-let sx  = 0
-let sy  = 0
-let sxx = 0
-let sxy = 0
-let k = 0
-while k < m
-  let xv  = samp_a[k]
-  let yv  = samp_a[k+1] - samp_a[k]
-  let sx  = sx + xv
-  let sy  = sy + yv
-  let sxx = sxx + xv*xv
-  let sxy = sxy + xv*yv
-  let k = k + 1
+* Regression of the cycle step on V of channel a and on the difference of
+* each pair, then Cp from C0 + load = ratio*Cs of channel a.
+let m = nsamp - 1
+foreach ch a lo mid hi
+  let series = samp_$ch
+  let sx  = 0
+  let sy  = 0
+  let sxx = 0
+  let sxy = 0
+  let k = 0
+  while k < m
+    let xv  = series[k]
+    let yv  = series[k+1] - series[k]
+    let sx  = sx + xv
+    let sy  = sy + yv
+    let sxx = sxx + xv*xv
+    let sxy = sxy + xv*yv
+    let k = k + 1
+  end
+  let pole_$ch = 1 + (m*sxy - sx*sy)/(m*sxx - sx*sx)
 end
-let pole  = 1 + (m*sxy - sx*sy)/(m*sxx - sx*sx)
+let pole  = pole_a
 let cp_ff = 1e15*cs*(ratio/pole - ratio - 1)
 
 *-------------------------------------------------------------------------------
@@ -370,6 +341,9 @@ end
 * A missing event leaves every figure at a value that no limit accepts.
 if missing > 0
   let pole        = 0
+  let pole_lo     = 0
+  let pole_mid    = 0
+  let pole_hi     = 0
   let cp_ff       = 1e6
   let err_uv      = 1e6
   let diff_err_uv = 1e6
@@ -382,6 +356,9 @@ let cs_ff    = 1e15*cs
 let cload_ff = 1e15*cload
 echo "references: Cs $&cs_ff fF, load on V besides C0 $&cload_ff fF"
 echo "pole = $&pole"
+echo "pole_lo = $&pole_lo"
+echo "pole_mid = $&pole_mid"
+echo "pole_hi = $&pole_hi"
 echo "cp_ff = $&cp_ff"
 echo "err_uv = $&err_uv"
 echo "diff_err_uv = $&diff_err_uv"

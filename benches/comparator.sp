@@ -19,8 +19,8 @@ comparator testbench: offset, hysteresis, resolve time, kickback, DAC enables an
 .param tedge    = 2n
 .param tlead    = 30n
 .param tstep    = 400n
-.param td       = {vdd < 1.14 ? 200n : (vdd > 1.26 ? 120n : 150n)}
-.param te       = {vdd < 1.14 ? 80n  : (vdd > 1.26 ? 20n  : 28n)}
+.param td       = {vdd < 1.14 ? 234n : (vdd > 1.26 ? 131n : 163n)}
+.param te       = {vdd < 1.14 ? 48.3n : (vdd > 1.26 ? 32.8n : 36.5n)}
 .param nramp    = 80
 .param nsquare  = 10
 .param vramp    = 20m

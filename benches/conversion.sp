@@ -1,9 +1,10 @@
-monsil conversion bench, whole circuit from EN rising, 248 cycles
+monsil conversion bench, whole circuit from EN rising, 248 cycles, and the channel pole
 *-------------------------------------------------------------------------------
-* conversion.sp   whole-circuit conversion of one bridge ratio
+* conversion.sp   whole-circuit conversion of one ratio and its channel pole
 *-------------------------------------------------------------------------------
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/monsil.spice
+.include $ROOT/benches/channel_fixture.sp
 
 *-------------------------------------------------------------------------------
 * Bench settings
@@ -17,10 +18,17 @@ monsil conversion bench, whole circuit from EN rising, 248 cycles
 .param period    = {1 / 256k}
 .param ten       = 1u
 
+* pair_run chooses between the whole circuit and the channel pair below. The
+* control section sets it, and pair_cm, once the conversion has ended.
+.param pair_run  = 0
+.param pair_cm   = {0.5 * vdd}
+
 *-------------------------------------------------------------------------------
 * Supply, clock and enable
 *-------------------------------------------------------------------------------
 vdd    vdd     0  {vdd}
+
+.if (pair_run == 0)
 vclk   clk_src 0  pulse(0 {vdd} {period / 2} 5n 5n {period / 2 - 5n} {period})
 rclk   clk_src clk 1k
 ven    en_src  0  pwl(0 0 {ten} 0 {ten + 5n} {vdd})
@@ -59,6 +67,15 @@ vratio ratio_node 0 {(rfix - rntc) / (rfix + rntc)}
 xdut   vdd 0 clk en bt bts bb inp inn bs monsil
 xbsl   bs  0 cparasitic c=20f
 
+.else
+*-------------------------------------------------------------------------------
+* Channel pair on the comparator inputs
+*-------------------------------------------------------------------------------
+* the channel testbench's pair and phases at the conversion's common mode
+xdrv   p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b channelphases
+xpair  p1 p1b p2 p2b p2d p2db st stb dac dacb off offb p3 p3b vdd vp vn polepair cm={pair_cm}
+.endif
+
 * The core is simulated from its extracted layout, which is flat, so the
 * channels' top plates are named xchp_top and xchn_top.
 .control
@@ -67,7 +84,6 @@ save v(ratio_node) v(vdd) v(en) v(clk) v(bs) v(xdut.p1) v(xdut.p1d) v(xdut.vp) v
 + v(xdut.dh) v(xdut.dl) v(xdut.xcore.xchp_top) v(xdut.xcore.xchn_top) i(vdd) i(vmp) i(vmn)
 * cycle 248 starts at 970.7 us
 tran 10n 972u 0 40n
-shell python3 $ROOT/scripts/cpu_seconds.py
 
 let ratio = v(ratio_node)
 let supply = v(vdd)
@@ -90,5 +106,32 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata conversion.txt ratio supply en clk p1 p1d bs vp vn idd iup y yb dh dl topp topn
+
+*-------------------------------------------------------------------------------
+* Pole of the channel pair
+*-------------------------------------------------------------------------------
+* The comparator's common mode over cycles 8 to 247, where the loop's pole is
+* fitted, sets that of the pair. The netlist is then read again with the pair
+* in place of the whole circuit, so the conversion never carries the pair's
+* devices, and the pair runs the channel testbench's nine cycles.
+let cm_p = -1
+let cm_n = -1
+meas tran cm_p avg v(xdut.vp) from=33.2e-6 to=970.7e-6 > /dev/null
+meas tran cm_n avg v(xdut.vn) from=33.2e-6 to=970.7e-6 > /dev/null
+if (cm_p < 0) | (cm_n < 0)
+  echo "error: common mode of the comparator inputs missing"
+end
+let cm = (cm_p + cm_n)/2
+alterparam pair_cm = $&cm
+alterparam pair_run = 1
+reset
+save v(vdd) v(p1) v(vp) v(vn)
+tran 1n 33.6u 0 10n
+let supply = v(vdd)
+let p1 = v(p1)
+let vp = v(vp)
+let vn = v(vn)
+wrdata pole.txt supply p1 vp vn
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -415,6 +415,24 @@ is 6.0, 4.7 and 14.4 mV at the three common modes. The deck needs a step limit
 of 20 ns: at 50 ns a run at fast of an earlier netlist stopped at the start
 of a window.
 
+5.10 Random offset at the top of the common-mode range
+------------------------------------------------------
+
+The comparator bench over 16 fixed-seed samples at slow reads +1.6 mV mean and
+14.4 mV 3σ at 0.9 of VDD (samples from −12.8 to +16.0 mV), against 9.6 mV with
+the systematic part (finding C1). That run had the single-device latch feet
+and a window of 80 ns at slow, where the phase generator makes 48 ns. At this
+common mode only the NMOS preamplifier and the transfer pair carry the
+signal. The long transfer devices (2 µm × 1 µm) turn on only when dna and dnb
+have nearly reached the tail, where the NMOS pair has lost its gain, so their
+own mismatch reaches the input with a gain above one. The change under trial
+is a shorter, wider transfer pair (4 µm × 0.5 µm, for a lower threshold at the
+same area) and a longer, narrower NMOS tail (0.15 µm × 10 µm), which keeps the
+pair saturated as its drains fall. Nominal at slow, that netlist resolves in
+20.3 ns and draws 84.5 nW, without hysteresis. Its 16-sample run has not
+finished, so it is not in the design, and the row stays open. The two earlier
+sizings of Section 5.6 are the first two attempts.
+
 6 Whole circuit
 ===============
 
@@ -444,28 +462,63 @@ select (extracted core, runs of 21 December).
 6.3 Offset at the top of the common-mode range
 ----------------------------------------------
 
-With the extracted core, the conversion runs at r = −0.8 read +3.5 % of span
-at tt and fast and +4.0 % at slow, and the loop's decision threshold sits at
-−47 to −49 mV, where r = 0 and +0.8 bracket it within −8 and −20 mV. At that
+With the first drawn core, the conversion runs at r = −0.8 read +3.5 % of span
+at tt and fast and +4.0 % at slow, and the loop's decision threshold sat at
+−47 to −49 mV, where r = 0 and +0.8 bracketed it within −8 and −20 mV. At that
 ratio the input common mode is 0.9 of the excitation, where only the NMOS
 preamplifier conducts and the transfer pair carries its decision into the
-PMOS preamplifier's outputs. Both stages integrate onto their own nodes, so
-their offset follows the mismatch of those nodes' capacitance times the
-overdrive. The drawn core loads them unequally: dna 10.3 fF against dnb
-11.3 fF, dpa 11.4 fF against dpb 10.2 fF and oa 15.0 fF against ob 20.7 fF of
-wiring (``signoff extract``). The dn and dp imbalances both favour a
-decision of 1, as the runs show. The same runs with the schematic core (tt and fast, r = −0.8) read +1.0 %
-of span with the threshold at +0.5 and +1.0 mV, so the drawn core, not the
-circuit, adds the offset. The fix is symmetric
-routing of these three node pairs in ``layout/core.py``, which is not made
-yet.
+PMOS preamplifier's outputs. That path is slow and its differential signal
+small, so a charge put on one side of a pair as the window opens acts as an
+offset. The same runs with the schematic core (tt and fast) read +1.0 % with
+the threshold at +0.5 and +1.0 mV.
+
+The drawing loaded the matched nodes unequally, in total (dna 10.3 against
+dnb 11.3 fF, dpa 11.4 against dpb 10.2 fF, oa 15.0 against ob 20.7 fF) and in
+their coupling to the nets that switch as the window opens (dpa 2.78 fF to P3
+against 0.02 fF for dpb, oa 3.57 fF to P3B against 0.03 fF for ob). Three runs
+at tt and r = −0.8 placed the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core in the run
+     - Error (% of span)
+     - Threshold (mV)
+   * - extracted, first drawing
+     - +3.5
+     - −49.3
+   * - extracted, with capacitors added to equal the totals of each pair and
+       the P3B coupling of oa and ob
+     - +3.0
+     - −40.4
+   * - extracted, with capacitors added to make every coupling of dna, dnb,
+       dpa, dpb, xa, xb, oa and ob mirror-equal (61 capacitors, 31.7 fF)
+     - +1.0
+     - +0.4
+   * - extracted, comparator redrawn mirror-symmetric
+     - +1.0
+     - +0.3
+
+The first two rows put most of the offset in the couplings to the switching
+nets rather than in the totals. The comparator is now drawn with the two
+halves of every row as mirror images, a and b swapped, each input pair as a
+cross-coupled quad over two rows, the tails, the P3 inverter and the DAC
+steering outside every matched net, and every net near a pair either on both
+sides or with a mirrored partner. Every pair then matches within 0.14 fF in
+total and 0.2 fF in each coupling to P3, P3B, p3d, STB, VP, VN, Y and YB
+(``signoff extract``). The capacitors of the what-if rows were added to a
+copy of the extracted netlist outside the project and were never part of the
+design.
 
 6.4 Standby current of the comparator
 -------------------------------------
 
-The standby run at fast reads 55.4 nA against 50 nA, where the previous
-comparator gave 29.9 nA in total. An operating point of the comparator alone
-at fast with EN low puts 14.8 nA through each latch foot, xia and xib
-(2 µm × 1 µm, off), whose drains the precharge holds at VDD between windows.
-In this kit a long NMOS leaks more. A stacked or shorter foot, or no
-precharge of the feet's drains, is the fix to try next.
+The standby run at fast of the first drawn core read 55.4 nA against 50 nA,
+where the previous comparator gave 29.9 nA in total. An operating point of the
+comparator alone at fast with EN low put 14.8 nA through each latch foot, xia
+and xib (2 µm × 1 µm, off), whose drains the precharge holds at VDD between
+windows. In this kit a long NMOS leaks more than a short one at this bias
+(2 µm × 0.13 µm leaks 2.5 nA). Each foot is now two 2 µm × 0.5 µm devices in
+series, with the gate area of the single device for offset, and the stack
+leaks 4.3 nA. The comparator alone then draws 15.1 nA at rest, against
+36.0 nA before (operating points at fast, schematic).

@@ -115,8 +115,10 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - The comparator must hold its random 3-sigma plus systematic offset
        within 9.6 mV. The comparator bench at slow over 16 fixed-seed samples
        reads a 3σ offset of 6.0, 4.7 and 14.4 mV at 0.1, 0.5 and 0.9 of
-       VDD (schematic), so the upper common mode is open, and the drawn core
-       adds about 48 mV there (design notes, Section 6.3).
+       VDD (schematic), so the upper common mode is open (design notes,
+       Section 5.10). The first drawn core added about 48 mV there, and the
+       redrawn, mirror-symmetric core adds none that the conversion runs can
+       see (Section 6.3).
      - Mismatch runs at r = −0.8 and +0.8 (``make fullscale``) are not run
        yet and are listed in ``signoff/pending`` (``full_scale_mismatch``).
    * - C2
@@ -173,23 +175,26 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
    * - W4
      - The fitted pole read 0.9925 against 30/31.
      - serious
-     - The conversion bench prints its fitted pole, 0.9665 to 0.9676 at every
-       corner and ratio but fast and r = −0.8 (0.9628), against 0.9673 in the
-       channel bench at tt. Open: the channel bench still loads C0 with a
-       capacitor for the comparator, and the project row that compares the
-       two poles is not written.
-     - ``pole`` of every conversion run; ``pole_match`` in
-       ``signoff/pending``.
+     - The conversion bench prints its fitted pole, and after the conversion
+       it runs the channel bench's own pair of channels with the comparator
+       cell on their C0, at the common mode that the loop put on the
+       comparator, and prints the difference of the two poles. The channel
+       bench prints the pole of that pair at 0.1, 0.5 and 0.9 of VDD at every
+       corner (0.9633 at fast and 0.9 of VDD, where the gate current leaks
+       C0).
+     - Row ``pole_match`` at r = −0.8 and +0.8 at every corner. Runs of the
+       final netlist outside CI: +0.0004 at tt and r = +0.8, +0.0003 at slow
+       and +0.0001 at fast at r = −0.8.
    * - W5
      - Mismatch samples put the comparator's offset beyond ±8 mV.
      - serious
      - The comparator was replaced, with its input pairs, transfer pair and
-       latch sized for matching (design notes, Section 5.6).
-     - ``signoff sim signoff/monsil.toml comparator --corner slow
-       --samples 16``: mean and 3σ of −0.6 and 6.0 mV, +0.7 and 4.7 mV, and
-       +1.6 and 14.4 mV at 0.1, 0.5 and 0.9 of VDD, so the offset spans
-       −12.8 to +16.0 mV at 0.9 of VDD. Open there; the rows that judge it
-       are not written yet (``comparator_offset`` in ``signoff/pending``).
+       latch sized for matching (design notes, Section 5.6). Open at 0.9 of
+       VDD (Section 5.10).
+     - Rows ``comparator_offset_low``, ``_mid`` and ``_high`` (16 fixed-seed
+       samples at slow). The last run before the latch feet were stacked read
+       mean and 3σ of −0.6 and 6.0 mV, +0.7 and 4.7 mV, and +1.6 and 14.4 mV
+       at 0.1, 0.5 and 0.9 of VDD. The high row is in ``signoff/pending``.
    * - W6
      - 25 fF latch capacitors in the phase generator.
      - minor
@@ -203,9 +208,10 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - The input pairs rest with their drains and tail at the rail that their
        gates can't invert, and conduct only in a window of 33 to 48 ns
        (design notes, Section 5.7).
-     - Row ``transfer_error`` at r = −0.8 at fast reads +3.5 % of span, the
-       same as at tt, with a fitted pole of 0.9628 against 0.9674 at tt. The
-       row is missed at every corner for the offset of Section 6.3.
+     - Row ``transfer_error`` at r = −0.8 at fast: +1.0 % of span with the
+       redrawn core, the same as at tt and slow, with a fitted pole of 0.9639
+       against 0.9675 at tt (run of the final netlist outside CI, extracted
+       core).
    * - W8
      - An agreement bench of five transistor runs in series exceeds the time
        limit of one run.

@@ -392,7 +392,7 @@ def array():
 # Comparator
 #-------------------------------------------------------------------------------
 # Sizes and nets as in the comparator netlist. Each finger is drawn as its own
-# instance, so that the fingers of a pair can interleave.
+# instance, so that the two fingers of an input device can sit in two rows.
 DEVICES = {
     # name       kind    w       l        ng  drain   gate    source
     "xn1a":   ("nmos", "4u",    "2u",    2,  "dna",  "VP",   "tn"),
@@ -409,8 +409,10 @@ DEVICES = {
     "xpnt":   ("nmos", "0.3u",  "0.13u", 1,  "tp",   "P3",   "VSS"),
     "xxa":    ("pmos", "2u",    "1u",    1,  "dpa",  "dnb",  "VDD"),
     "xxb":    ("pmos", "2u",    "1u",    1,  "dpb",  "dna",  "VDD"),
-    "xia":    ("nmos", "2u",    "1u",    1,  "xa",   "dpa",  "VSS"),
-    "xib":    ("nmos", "2u",    "1u",    1,  "xb",   "dpb",  "VSS"),
+    "xia1":   ("nmos", "2u",    "0.5u",  1,  "xa",   "dpa",  "fa"),
+    "xia2":   ("nmos", "2u",    "0.5u",  1,  "fa",   "dpa",  "VSS"),
+    "xib1":   ("nmos", "2u",    "0.5u",  1,  "xb",   "dpb",  "fb"),
+    "xib2":   ("nmos", "2u",    "0.5u",  1,  "fb",   "dpb",  "VSS"),
     "xlna":   ("nmos", "1u",    "0.5u",  1,  "oa",   "ob",   "xa"),
     "xlnb":   ("nmos", "1u",    "0.5u",  1,  "ob",   "oa",   "xb"),
     "xlpa":   ("pmos", "0.5u",  "0.5u",  1,  "oa",   "ob",   "VDD"),
@@ -450,35 +452,41 @@ DEVICES = {
 }
 
 # Rows from the top, each as its left half and its right half, both listed
-# from the outside in. The right half is mirrored, so the input pairs sit
-# A B | B A on the axis and every a/b pair is a mirror pair. A leading ~ turns
-# a finger's gate towards the axis, which puts each A gate beside a B gate.
-# The P3 inverter that delays the latch precharge is placed with the slave
-# logic, so that the latch rows stay mirror images.
+# from the outside in. The halves are mirror images with the a and b nets of
+# every pair exchanged, so each a net sees the mirror image of what its b net
+# sees. Each input pair is a cross-coupled quad over two rows (A B above B A),
+# which keeps its centroid on the axis. The tails, the delay of the latch
+# precharge, the slave's third input and the DAC steering break the mirror,
+# and sit further out than every device of a matched net. A leading ~ turns a
+# finger's gate towards the axis.
 ROWS = [
-    ("pmos", ["xpt", "xnpa", "xxa", "~xp1a", "xp1b"], ["xnpt", "xnpb", "xxb", "~xp1a", "xp1b"]),
-    ("nmos", ["xnt", "xpna", "~xn1a", "xn1b"], ["xpnt", "xpnb", "~xn1a", "xn1b"]),
-    ("nmos", ["xia", "xlna"], ["xib", "xlnb"]),
-    ("pmos", ["xrxa", "xra", "xlpa"], ["xrxb", "xrb", "xlpb"]),
-    ("pmos", ["xyp3", "xyp2", "xyp1", "xybp1", "xybp2", "xyip", "xbufp", "xpdp"],
-             ["xdlbof", "xdlbtp", "xdltp", "xdhbof", "xdhbtp", "xdhtp"]),
-    ("nmos", ["xyn3", "xyn2", "xyn1", "xybn1", "xybn2", "xyin", "xbufn", "xpdn"],
-             ["xdlof", "xdlbtn", "xdltn", "xdhof", "xdhbtn", "xdhtn"]),
+    ("pmos", ["xnpa", "xxa", "~xp1a"], ["xnpb", "xxb", "~xp1b"]),
+    ("pmos", ["xpt", "~xp1b"], ["xnpt", "~xp1a"]),
+    ("nmos", ["xpna", "~xn1a"], ["xpnb", "~xn1b"]),
+    ("nmos", ["xnt", "~xn1b"], ["xpnt", "~xn1a"]),
+    ("nmos", ["xpdn", "xia2", "xia1", "xlna"], ["xib2", "xib1", "xlnb"]),
+    ("pmos", ["xpdp", "xrxa", "xra", "xlpa"], ["xrxb", "xrb", "xlpb"]),
+    ("pmos", ["xdhbof", "xdhbtp", "xdhtp", "xbufp", "xyip", "xybp2", "xybp1"],
+             ["xdlbof", "xdlbtp", "xdltp", "xyp3", "xyp2", "xyp1"]),
+    ("nmos", ["xdhbtn", "xdhof", "xdhtn", "xbufn", "xyin", "xybn2", "xybn1"],
+             ["xdlbtn", "xdlof", "xdltn", "xyn3", "xyn2", "xyn1"]),
 ]
 
-# latch node capacitors to VSS below the rows, each under its net's spine at x
+# latch node capacitors to VSS below the rows, centred at x and strapped to their net's spine
 LOADS = {
     # name      net    w     l     x
     "xcoa":  ("oa",  "4u", "4u", -3.25),
     "xcob":  ("ob",  "4u", "4u",  3.25),
-    "xcy":   ("Y",   "4u", "4u", -9.25),
-    "xcyb":  ("YB",  "4u", "4u",  9.25),
+    "xcy":   ("Y",   "4u", "4u", -11.25),
+    "xcyb":  ("YB",  "4u", "4u",  11.25),
 }
 
-UP     = ["DH", "DL", "DHB", "DLB", "STB", "VDD", "VSS"]    # on to the lines of the switch rows
-DOWN   = ["P1D", "P1DB", "P3", "P3B", "Y", "YB", "BS"]      # pins on the bottom edge
-PAIRS  = {"dna": "dnb", "dpa": "dpb", "xa": "xb", "oa": "ob"}
-GUARDS = [side * (X_V + offset) for side in (-1, 1) for offset in (-0.5, 0.5)]   # VSS beside the V risers
+UP       = ["DH", "DL", "DHB", "DLB", "STB", "VDD", "VSS"]    # on to the lines of the switch rows
+DOWN     = ["P1D", "P1DB", "P3", "P3B", "Y", "YB", "BS"]      # pins on the bottom edge
+PAIRS    = {"dna": "dnb", "dpa": "dpb", "xa": "xb", "fa": "fb", "oa": "ob"}
+PARTNERS = {"VP": "VN", "DH": "DL", "DHB": "DLB", "P1D": "P1DB", "Y": "YB", "ybn1": "yn1"}  # unmatched, mirrored
+SINGLES  = ["BS", "ynot", "tn", "tp"]                         # one spine each, clear of the pairs
+GUARDS   = [side * (X_V + offset) for side in (-1, 1) for offset in (-0.5, 0.5)]   # VSS beside the V risers
 
 GRID   = 0.5                         # pitch of stubs, tracks and spines
 GAP    = 0.8                         # Activ to Activ within a row
@@ -498,13 +506,12 @@ def height(kind, names):
 
 def plan(kind, left, right):
     """Every finger and tie of one row: (name, or None for the tie, Activ left, gate on the right)."""
-    items, fingers = [], {}
+    items = []
     inner = [names[-1].startswith("~") for names in (left, right)]
     for side, names in ((-1, left), (1, right)):
         x, gate_out = side * (GAP + FACING * all(inner)) / 2, False
         for entry in reversed(names):
             name, turned = entry.lstrip("~"), entry.startswith("~")
-            fingers[name] = fingers.get(name, 0) + 1
             width = finger(name)[3]
             x += side * FACING * (gate_out and turned)
             start = x - width if side < 0 else x
@@ -513,7 +520,6 @@ def plan(kind, left, right):
             gate_out = not turned
         size = TIE[kind][1]
         items.append((None, x + GAP - MARGIN - size if side < 0 else x - GAP + MARGIN, False))
-    assert all(DEVICES[name][3] == count for name, count in fingers.items()), "a device lacks fingers"
     return items
 
 
@@ -559,89 +565,183 @@ def draw(kind, items, y, names):
 
 
 def extent(xs):
-    """A track's ends over its cuts, at least 0.72 um apart for the minimum Metal3 area."""
-    return min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.575)
+    """A track's ends over its cuts, at least 0.72 um apart for the minimum Metal3 area, grown away from the axis."""
+    x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+    short = max(0.0, 0.72 - (x2 - x1))
+    return (x1 - short, x2) if x1 + x2 < 0 else (x1, x2 + short)
+
+
+def mirror(xs, others):
+    return sorted(round(-x, 3) for x in xs) == sorted(round(x, 3) for x in others)
+
+
+def mirrored(spans, a, b):
+    """The ends of a's track and of b's, which is a's mirror image."""
+    assert mirror(spans[a], spans[b]), f"{a} and {b} not mirrored"
+    x1, x2 = extent(spans[a])
+    return (x1, x2), (-x2, -x1)
 
 
 def tracks(points, spines, power):
     """The channel's tracks, [(net, track, x1, x2)], counted from the row down.
 
-    a/b pairs come first, side by side or on one track, then the other nets
-    packed by their left ends, then VP and VN, each between two power tracks.
+    VP and VN come first, each between power tracks, so that their stubs
+    cross no other net's track. Pairs whose halves stay apart share a
+    track. A pair whose halves cross the axis takes two tracks between power
+    tracks, so that a and b each have power on their far side. Any other net
+    that comes near the pairs runs symmetric about the axis, unless it has a
+    partner drawn as its mirror image.
     """
     spans = {}
     for x, _, net in points:
         spans.setdefault(net, []).append(x)
     for net in spans:
-        if net in spines:
-            spans[net].append(spines[net])
-    inputs = [net for net in ("VP", "VN") if net in spans]
-    pairs = [(a, b) for a, b in PAIRS.items() if a in spans and b in spans]
-    ends, found = [], []
+        spans[net] += spines.get(net, [])
+    pairs = [(a, b) for a, b in PAIRS.items() if a in spans]
+    ends = {}
     for a, b in pairs:
-        (a1, a2), (b1, b2) = extent(spans[a]), extent(spans[b])
-        apart = a2 + 0.3 <= b1 or b2 + 0.3 <= a1
-        found += [(a, len(ends), a1, a2), (b, len(ends) + (not apart), b1, b2)]
-        ends += [float("inf")] * (1 if apart else 2)
-    paired = [net for pair in pairs for net in pair]
-    for x1, x2, net in sorted((*extent(xs), net) for net, xs in spans.items() if net not in inputs + paired):
-        track = next((k for k, end in enumerate(ends) if end + 0.3 <= x1), len(ends))
-        ends[track:track + 1] = [x2]
-        found.append((net, track, x1, x2))
+        ends[a], ends[b] = mirrored(spans, a, b)
+    zone = max([abs(x) for a, _ in pairs for x in ends[a]] + [0.0]) + 1.0
+    inputs = [net for net in ("VP", "VN") if net in spans]
     if inputs:
-        xs = [x for net in inputs for x in spans[net]] + [spines[power]]
-        for index, net in enumerate([power, inputs[0], power, inputs[1], power]):
-            x1, x2 = (min(xs) - 0.645, max(xs) + 0.645) if net == power else extent(spans[net])
-            found.append((net, len(ends) + index, x1, x2))
+        ends["VP"], ends["VN"] = mirrored(spans, "VP", "VN")
+    mates = PARTNERS | {b: a for a, b in PARTNERS.items()}
+    for net, xs in spans.items():
+        if net in ends:
+            continue
+        if mates.get(net) in spans and mirror(xs, spans[mates[net]]):
+            ends[net], ends[mates[net]] = mirrored(spans, net, mates[net])
+        else:
+            x1, x2 = extent(xs)
+            if net == power or (x1 < zone and x2 > -zone):
+                x1, x2 = -max(-x1, x2), max(-x1, x2)
+            ends[net] = (x1, x2)
+
+    def apart(a, b):
+        return ends[a][1] + 0.3 <= ends[b][0] or ends[b][1] + 0.3 <= ends[a][0]
+
+    order = []
+    if inputs:
+        order = [[power], inputs, [power]] if apart("VP", "VN") else [[power], ["VP"], [power], ["VN"], [power]]
+    order += [[a, b] for a, b in pairs if apart(a, b)]
+    crossing = [(a, b) for a, b in pairs if not apart(a, b)]
+    for a, b in crossing:
+        order += ([] if order and order[-1] == [power] else [[power]]) + [[a], [b], [power]]
+    paired = [net for pair in pairs for net in pair] + inputs + ([power] if crossing or inputs else [])
+    found = [(net, index, *ends[net]) for index, nets in enumerate(order) for net in nets]
+
+    # the rest packed by their left ends
+    base, packed = len(order), []
+    for x1, x2, net in sorted((*ends[net], net) for net in spans if net not in paired):
+        track = next((k for k, end in enumerate(packed) if end + 0.3 <= x1), len(packed))
+        packed[track:track + 1] = [x2]
+        found.append((net, base + track, x1, x2))
     return found
 
 
 def spine_places(channels):
-    """One Metal4 column for each net that leaves its channel, the a/b pairs mirrored."""
-    wanted, count = {}, {}
-    for points in channels:
-        for net in {net for _, _, net in points}:
-            count[net] = count.get(net, 0) + 1
+    """Metal4 columns, [(net, x)].
+
+    Pairs and partners take mirrored columns, and any other net that passes
+    the matched rows takes one on either side, so that a and b see the same
+    columns. A pair takes the column that keeps its tracks shortest. A net
+    with a single spine keeps 2.5 um from the pairs' columns. UP nets other
+    than the rails rise beyond 13 um, past the bundles, and the rails within
+    6.5 um, clear of the Cs risers. VSS meets the strip under the latch
+    capacitors 1 um clear of them.
+    """
+    rows, wanted = {}, {}
+    for index, points in enumerate(channels):
         for x, _, net in points:
+            rows.setdefault(net, set()).add(index)
             wanted.setdefault(net, []).append(x)
-    places = {"VP": -X_V, "VN": X_V} | {net: x for net, _, _, x in LOADS.values()}
-    taken = list(places.values()) + GUARDS
-    slots = [k * GRID + GRID / 2 for k in range(-30, 30)]
+    bottom = len(channels)
+    loaded = {net: x for net, _, _, x in LOADS.values()}
+    fixed = {net: x for net, x in loaded.items() if net in PARTNERS or net in PARTNERS.values()}
+    mates = PAIRS | PARTNERS
+    matched = list(PAIRS) + list(PAIRS.values())
+    rails = ["VDD", "VSS"]
 
-    # Columns that rise into the switch rows stay within 6.5 um of the axis, clear of the bundles and Cs risers.
-    def free(x, central, mirrored):
-        for slot in sorted(slots, key=lambda s: abs(s - x)):
-            if central and abs(slot) > 6.5:
-                continue
-            if all(abs(side - t) >= GRID for t in taken for side in ((slot, -slot) if mirrored else (slot,))):
-                return slot
-        raise ValueError("no room for a spine")
+    def reach(net):
+        used = rows[net] | rows.get(mates.get(net), set())
+        first, last = min(used), max(used)
+        if net in UP + ["VP", "VN"]:
+            first = -1
+        if net in DOWN:
+            last = bottom - 1
+        if net in loaded:
+            last = bottom
+        return first, last
 
-    leaving = [net for net in wanted if count[net] > 1 or net in UP + DOWN]
-    order = [net for net in UP + list(PAIRS) if net in leaving]
-    order += sorted((net for net in leaving if net not in order and net not in PAIRS.values()),
-                    key=lambda net: abs(sum(wanted[net]) / len(wanted[net])))
+    def allowed(net, slot):
+        if net in PAIRS and slot < GRID:
+            return False
+        if net in UP and 6.5 < slot < 13.0:
+            return False
+        return net != "VSS" or all(abs(slot - abs(x)) >= float(w[:-1]) / 2 + 1.0 for _, w, _, x in LOADS.values())
+
+    def room(net, other):
+        """Spacing of two nets' columns: one empty column between them, none beside a rail or
+        guard, and 2.5 um between a single spine and a pair."""
+        if net == other or {net, other} & set(rails + [None]):
+            return GRID
+        if (net in SINGLES and other in matched) or (other in SINGLES and net in matched):
+            return 5 * GRID
+        return 2 * GRID
+
+    taken, places = [], []
+
+    def free(x, span, net):
+        return all(abs(x - spot) >= room(net, other) - 1e-6 or span[1] < low or high < span[0]
+                   for spot, low, high, other in taken)
+
+    def put(net, x, span):
+        places.append((net, x))
+        taken.append((x, *span, net))
+
+    def length(net, slot):
+        return sum(max(xs + [-slot]) - min(xs + [-slot])
+                   for xs in ([x for x, _, name in points if name == net] for points in channels) if xs)
+
+    # fixed columns first
+    put("VP", -X_V, reach("VP"))
+    put("VN", X_V, reach("VN"))
+    taken += [(x, *reach("VP"), None) for x in GUARDS]
+    for net, x in fixed.items():
+        put(net, x, reach(net))
+
+    leaving = [net for net in rows if (len(rows[net]) > 1 or net in UP + DOWN) and net not in ("VP", "VN")]
+    order = [net for net in PAIRS if net in leaving]
+    order += [net for net in PARTNERS if net in leaving and net not in fixed]
+    order += sorted((net for net in leaving if net not in order and net not in mates.values() and net not in fixed),
+                    key=lambda net: (net not in UP, sum(abs(x) for x in wanted[net]) / len(wanted[net])))
+    slots = [k * GRID + GRID / 2 for k in range(34)]
     for net in order:
-        if net in places:
-            continue
-        xs = wanted[net] + wanted.get(PAIRS.get(net), [])
-        mean = -sum(abs(x) for x in xs) / len(xs) if net in PAIRS else sum(xs) / len(xs)
-        places[net] = free(mean, net in UP, net in PAIRS)
-        taken.append(places[net])
-        if net in PAIRS:
-            places[PAIRS[net]] = -places[net]
-            taken.append(-places[net])
+        span, xs = reach(net), wanted[net]
+        beside = net in UP and net not in rails
+        target = 13.25 if beside else sum(abs(x) for x in xs) / len(xs)
+        cost = (lambda s: (length(net, s), s)) if net in PAIRS else (lambda s: abs(s - target))
+        if net in SINGLES or (beside and net not in mates):
+            side = -1 if sum(xs) < 0 else 1
+            slot = min((s for s in slots if allowed(net, s) and free(side * s, span, net)), key=cost)
+            put(net, side * slot, span)
+        else:
+            slot = min((s for s in slots if allowed(net, s) and free(-s, span, net) and free(s, span, net)), key=cost)
+            put(net, -slot, span)
+            put(mates.get(net, net), slot, span)
     return places
 
 
-def loads(y):
+def loads(y, spines):
     """The latch node capacitors below the rows, their top plates tied at height y; returns the VSS strip's centre."""
     for net, w, l, x in LOADS.values():
         width, length = float(w[:-1]), float(l[:-1])
         place(variant("cmim", {"w": w, "l": l}), x - width / 2, y - 1.3 - length)
-        via(x, y, "Metal4", "TopMetal1")
-        box("TopMetal1", x - 0.82, y - 1.5, x + 0.82, y)
-    outer = max(abs(x) + float(w[:-1]) / 2 + 0.6 for _, w, _, x in LOADS.values())
+        spine = spines[net][0]
+        via(spine, y, "Metal4", "TopMetal1")
+        box("TopMetal1", min(x, spine) - 0.82, y - 1.5, max(x, spine) + 0.82, y)
+    ground = spines["VSS"]
+    outer = max([abs(x) + float(w[:-1]) / 2 + 0.6 for _, w, _, x in LOADS.values()] + [abs(x) + 0.5 for x in ground])
     deepest = max(float(l[:-1]) for _, _, l, _ in LOADS.values())
     box("Metal5", -outer, y - 1.9 - deepest, outer, y - 0.7)
     return y - 1.3 - deepest / 2
@@ -650,7 +750,15 @@ def loads(y):
 def comparator():
     """Rows of single fingers, each over its own channel of Metal3 tracks, joined by Metal4 spines."""
     plans = [plan(kind, left, right) for kind, left, right in ROWS]
-    spines = spine_places([terminals(kind, items, 0.0) for (kind, _, _), items in zip(ROWS, plans)])
+    drawn = {}
+    for items in plans:
+        for name, _, _ in items:
+            drawn[name] = drawn.get(name, 0) + 1
+    assert all(drawn.get(name, 0) == DEVICES[name][3] for name in DEVICES), "a device lacks fingers"
+    places = spine_places([terminals(kind, items, 0.0) for (kind, _, _), items in zip(ROWS, plans)])
+    spines = {}
+    for net, x in places:
+        spines.setdefault(net, []).append(x)
 
     # rows, tracks and stubs
     reach, y_top = {}, -0.6
@@ -664,20 +772,24 @@ def comparator():
         for net, track, x1, x2 in found:
             level = first - track * GRID
             box("Metal3", x1, level - 0.1, x2, level + 0.1)
-            for x in [spines.get(net)] + (GUARDS if net == "VSS" and guarded else []):
-                if x is not None and x1 < x < x2:
+            for x in spines.get(net, []) + (GUARDS if net == "VSS" and guarded else []):
+                if x1 < x < x2:
                     cut("Via3", x, level)
-                    reach.setdefault(net, []).append(level)
+                    reach.setdefault((net, x), []).append(level)
         level = {net: first - track * GRID for net, track, _, _ in reversed(found)}
         for x, v, net in points:
             box("Metal2", x - 0.1, level[net] - 0.145, x + 0.1, v + 0.145)
             cut("Via2", x, level[net])
         y_top = first - max(track for _, track, _, _ in found) * GRID - 0.8
 
-    # spines, up to the lines of the switch rows or down to the pins and capacitors
-    strip = loads(y_top - 0.8)
-    for net, x in spines.items():
-        low, high = min(reach[net]), max(reach[net])
+    # spines, up to the lines of the switch rows or down to the pins and capacitors.
+    # Partners span the same rows, so that each sees what the other sees.
+    strip = loads(y_top - 0.8, spines)
+    mates = PARTNERS | {b: a for a, b in PARTNERS.items()}
+    labelled = set()
+    for net, x in places:
+        levels = reach[(net, x)] + reach.get((mates.get(net), -x), [])
+        low, high = min(levels), max(levels)
         if net in [load[0] for load in LOADS.values()]:
             low = y_top - 0.8
         if net == "VSS":
@@ -692,11 +804,13 @@ def comparator():
             tap(net, x, ROW[net])
         if net in DOWN:
             low = min(low, y_top)
-            label("Metal4", x, y_top + 0.2, net)
+            if net not in labelled:
+                label("Metal4", x, y_top + 0.2, net)
+                labelled.add(net)
         box("Metal4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
 
     # VSS guards beside the V risers, from the VSS rail down past the input pairs' tracks
-    low = min(reach["VP"] + reach["VN"]) - GRID
+    low = min(level for (net, x), levels in reach.items() if net == "VSS" and x in GUARDS for level in levels)
     for x in GUARDS:
         box("Metal4", x - 0.1, low - 0.145, x + 0.1, Y_JOG - 0.6)
         via(x, RAIL["VSS"], "Metal2", "Metal4")

@@ -3,11 +3,13 @@
 #-------------------------------------------------------------------------------
 """Reads the traces that the monsil benches write and prints their figures.
 
-    python3 scripts/measure.py conversion FILE
+    python3 scripts/measure.py conversion FILE [PAIR]
     python3 scripts/measure.py standby FILE
 
 The bench writes the bridge ratio and the supply into the trace as the
-columns ratio and supply.
+columns ratio and supply. PAIR, the trace of the channel pair that the
+conversion bench simulates once the conversion has ended, adds the pair's pole
+(channel_pole) and the loop's pole less it (pole_diff).
 
 Every figure is printed as "name = number". Any input that can't be read or
 that doesn't hold what a figure needs stops the script with a non-zero exit.
@@ -24,6 +26,7 @@ FIRST_DECISION = 48
 LAST_DECISION = 247
 POWER_CYCLES = (100, 200)
 POLE_FIT_FROM = 8
+PAIR_CYCLES = (1, 8)
 BAND_FIT = (148, 247)
 STANDBY_DELAY = 20e-6
 STANDBY_PERIODS = 10
@@ -175,6 +178,20 @@ def fit_loop(states, bits):
     return pole, down, up, scatter
 
 
+def fit_pole(states):
+    """Pole p of a first-order approach x[n+1] = p x[n] + c, by least squares over every step."""
+    states = np.asarray(states, dtype=float)
+    if len(states) < 3 or not np.all(np.isfinite(states)):
+        raise MeasureError(f"{len(states)} states, at least 3 finite ones needed for a pole")
+    design = np.column_stack([states[:-1], np.ones(len(states) - 1)])
+    if np.linalg.matrix_rank(design) < 2:
+        raise MeasureError("the states do not move, so they give no pole")
+    (pole, _), *_ = np.linalg.lstsq(design, states[1:], rcond=None)
+    if not 0 < pole < 1:
+        raise MeasureError(f"fitted pole {pole:.4f} is not that of a leaky integrator")
+    return pole
+
+
 def threshold_bracket(states, bits):
     """Highest state decided 0 and lowest decided 1, from the first free decision on; the threshold lies between."""
     states, bits = np.asarray(states[FIRST_FREE:]), np.asarray(bits[FIRST_FREE:])
@@ -290,6 +307,20 @@ def conversion_figures(trace, ratio, vdd):
     return figures
 
 
+def pair_pole(trace):
+    """Pole of the channel pair, from vp - vn as phi1 falls in cycles 1 to 8, as the channel bench takes it.
+
+    Cycle 0 is left out, because START ends in it.
+    """
+    time = trace["time"]
+    falls = crossings(time, trace["p1"], setting(trace, "supply") / 2, rising=False)
+    first, last = PAIR_CYCLES
+    if len(falls) <= last:
+        raise MeasureError(f"the pair trace has {len(falls)} phi1 falls, {last + 1} needed")
+    states = np.interp(falls[first:last + 1], time, trace["vp"] - trace["vn"])
+    return fit_pole(states)
+
+
 def switch_figures(trace, vdd, starts, bits):
     """Checks on the DAC select, its enables and the Cs top plates over the whole run."""
     level = vdd / 2
@@ -355,14 +386,17 @@ def setting(trace, name):
 
 
 def main(arguments):
-    if len(arguments) != 2:
+    if len(arguments) not in (2, 3) or len(arguments) == 3 and arguments[0] != "conversion":
         raise MeasureError(__doc__.strip())
-    kind, path = arguments
+    kind, path, *pair = arguments
     if kind == "conversion":
         wanted = ["time", "ratio", "supply", "en", "clk", "p1", "p1d", "bs", "vp", "vn", "idd", "iup",
                   "y", "yb", "dh", "dl", "topp", "topn"]
         trace = read_trace(path, wanted)
         figures = conversion_figures(trace, setting(trace, "ratio"), setting(trace, "supply"))
+        if pair:
+            figures["channel_pole"] = pair_pole(read_trace(pair[0], ["time", "supply", "p1", "vp", "vn"]))
+            figures["pole_diff"] = figures["pole"] - figures["channel_pole"]
     elif kind == "standby":
         wanted = ["time", "supply"] + [f"{name}{copy}" for copy in range(1, 5) for name in ("idd", "en")]
         trace = read_trace(path, wanted)

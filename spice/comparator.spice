@@ -37,8 +37,13 @@ xxb      dpb    dna    VDD    VDD  sg13_lv_pmos w=2u    l=1u   $ area for offset
 * A StrongARM stage clocked by dpa and dpb themselves. They rise to VDD at
 * every common mode, so the latch always regenerates at full gate drive and
 * never creeps near its metastable point.
-xia      xa     dpa    VSS    VSS  sg13_lv_nmos w=2u    l=1u   $ area for offset
-xib      xb     dpb    VSS    VSS  sg13_lv_nmos w=2u    l=1u   $ area for offset
+* Each foot is two devices in series, with the area of one 2 um x 1 um device
+* for offset. The precharge holds their drains at VDD between windows, where a
+* single long foot leaks about 15 nA at the fast corner and the stack about 4.
+xia1     xa     dpa    fa     VSS  sg13_lv_nmos w=2u    l=0.5u $ stacked against rest leakage
+xia2     fa     dpa    VSS    VSS  sg13_lv_nmos w=2u    l=0.5u $ stacked against rest leakage
+xib1     xb     dpb    fb     VSS  sg13_lv_nmos w=2u    l=0.5u $ stacked against rest leakage
+xib2     fb     dpb    VSS    VSS  sg13_lv_nmos w=2u    l=0.5u $ stacked against rest leakage
 xlna     oa     ob     xa     VSS  sg13_lv_nmos w=1u    l=0.5u $ length against mismatch of l
 xlnb     ob     oa     xb     VSS  sg13_lv_nmos w=1u    l=0.5u $ length against mismatch of l
 xlpa     oa     ob     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.5u $ length against mismatch of l

@@ -167,6 +167,63 @@ def test_wake_refuses_garbled_input(damage):
 
 
 #===============================================================================
+# Pole of the channel pair
+#===============================================================================
+
+@pytest.mark.parametrize("pole", [0.9, 30 / 31, 0.5])
+def test_pole_of_a_known_decay(pole):
+    states = 0.3 - 0.25 * pole ** np.arange(8)
+    assert measure.fit_pole(states) == pytest.approx(pole, abs=1e-9)
+
+
+@pytest.mark.parametrize("states", [
+    np.full(8, 0.1),
+    np.array([0.0, 0.01]),
+    np.array([0.0, 0.01, np.nan, 0.03]),
+    0.1 * 1.05 ** np.arange(8),
+])
+def test_pole_refuses_states_without_a_decay(states):
+    with pytest.raises(MeasureError):
+        measure.fit_pole(states)
+
+
+def pair_trace(pole, cycles=10, start_state=0.0, swing=0.24):
+    """The pair as the conversion bench writes it: vp - vn held through phi1, moved in phi2.
+
+    START holds the difference at start_state in cycle 0, and from cycle 1 on
+    it approaches swing with the pole.
+    """
+    states = np.append(start_state, swing * (1 - pole ** np.arange(1, cycles)))
+    rows = [(0.0, 0.0, states[0])]
+    for cycle, state in enumerate(states):
+        base = 200e-9 + cycle * PERIOD
+        rows += [(base + 20e-9, 0.0, state), (base + 21e-9, VEX, state),
+                 (base + PERIOD / 2 + 3e-9, VEX, state), (base + PERIOD / 2 + 4e-9, 0.0, state)]
+        following = states[cycle + 1] if cycle + 1 < len(states) else state
+        rows += [(base + PERIOD / 2 + 30e-9, 0.0, state), (base + PERIOD / 2 + 100e-9, 0.0, following)]
+    time, p1, difference = np.array(rows).T
+    return {"time": time, "supply": np.full_like(time, VEX), "p1": p1,
+            "vp": 0.9 * VEX + difference / 2, "vn": 0.9 * VEX - difference / 2}
+
+
+def write_trace(trace, path, names):
+    np.savetxt(path, np.column_stack([trace[name] for name in names]), header=" ".join(names), comments=" ", fmt="%.9e")
+
+
+def test_pair_pole_is_that_of_its_decay():
+    assert measure.pair_pole(pair_trace(0.96)) == pytest.approx(0.96, abs=1e-9)
+
+
+def test_pair_pole_leaves_out_cycle_zero():
+    assert measure.pair_pole(pair_trace(0.96, start_state=0.05)) == pytest.approx(0.96, abs=1e-9)
+
+
+def test_pair_pole_needs_cycle_eight():
+    with pytest.raises(MeasureError):
+        measure.pair_pole(pair_trace(0.96, cycles=8))
+
+
+#===============================================================================
 # Edges, decisions and power
 #===============================================================================
 
@@ -336,6 +393,30 @@ def test_forced_ones_counts_start_decisions(tmp_path, forced):
     assert bits[1] == (forced > 1)
     figures = figures_of(path)
     assert int(figures["forced_ones"]) == forced
+
+
+def test_pole_difference_of_a_synthetic_run(tmp_path):
+    conversion, pair = tmp_path / "conversion.txt", tmp_path / "pole.txt"
+    synthetic_conversion(0.8, conversion)
+    write_trace(pair_trace(0.96), pair, ["time", "supply", "p1", "vp", "vn"])
+    result = run_measure("conversion", str(conversion), str(pair))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["channel_pole"]) == pytest.approx(0.96, abs=1e-6)
+    assert float(figures["pole_diff"]) == pytest.approx(POLE - 0.96, abs=1e-5)
+
+
+@pytest.mark.parametrize("damage", ["absent", "no_vn", "short"])
+def test_command_line_fails_on_a_bad_pair_trace(tmp_path, damage):
+    conversion, pair = tmp_path / "conversion.txt", tmp_path / "pole.txt"
+    synthetic_conversion(0.8, conversion)
+    if damage == "no_vn":
+        write_trace(pair_trace(0.96), pair, ["time", "supply", "p1", "vp"])
+    elif damage == "short":
+        write_trace(pair_trace(0.96, cycles=5), pair, ["time", "supply", "p1", "vp", "vn"])
+    result = run_measure("conversion", str(conversion), str(pair))
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_command_line_fails_on_missing_trace(tmp_path):
