@@ -53,7 +53,7 @@ A 20-cycle run of that netlist at tt gave these relative costs.
      - 9499
      - 119
 
-The present netlist has 135 transistors: 56 in the phase generator, 52 in the
+The present netlist has 137 transistors: 56 in the phase generator, 54 in the
 comparator, 12 in each channel and 3 in the header. One Newton iteration of
 the whole circuit costs about 2 ms, about 12 µs for each PSP device, so the
 run time follows the device count and the number of iterations. The CPU
@@ -418,10 +418,13 @@ of a window.
 5.10 Random offset at the top of the common-mode range
 ------------------------------------------------------
 
-The comparator bench over 16 fixed-seed samples at slow reads +1.6 mV mean and
+The comparator bench over 16 fixed-seed samples at slow read +1.6 mV mean and
 14.4 mV 3σ at 0.9 of VDD (samples from −12.8 to +16.0 mV), against 9.6 mV with
 the systematic part (finding C1). That run had the single-device latch feet
-and a window of 80 ns at slow, where the phase generator makes 48 ns. At this
+and a window of 80 ns at slow, where the phase generator makes 48 ns. With
+the stacked feet and the phase generator's window, 15 samples in CI of commit
+e562412 read +1.2 mV mean and 13.1 mV 3σ (−7.25 to +8.0 mV), and 0.1 and 0.5
+of VDD read 5.0 and 4.8 mV 3σ (Section 5.11 gives the sixteenth). At this
 common mode only the NMOS preamplifier and the transfer pair carry the
 signal. The long transfer devices (2 µm × 1 µm) turn on only when dna and dnb
 have nearly reached the tail, where the NMOS pair has lost its gain, so their
@@ -432,6 +435,18 @@ pair saturated as its drains fall. Nominal at slow, that netlist resolves in
 20.3 ns and draws 84.5 nW, without hysteresis. Its 16-sample run has not
 finished, so it is not in the design, and the row stays open. The two earlier
 sizings of Section 5.6 are the first two attempts.
+
+5.11 Comparator bench stop under mismatch
+-----------------------------------------
+
+In CI of commit e562412, sample 3 of the 16 fixed-seed samples of the
+comparator bench at slow stopped with "timestep too small" at 380.9 µs, on
+``xcopy1.p1d``, the phi1' ramp of the copy at 0.1 of VDD, a few ns before the
+clock rise of cycle 97. The other 15 samples finished. That netlist was the
+first with the stacked latch feet, and the bench then had the window and
+phi1' delay of the phase generator (48.3 and 234 ns at slow) in place of 80
+and 200 ns. The cause is not found yet, so the three offset rows stand in
+``signoff/pending`` with the figures of the 15 samples.
 
 6 Whole circuit
 ===============

@@ -51,7 +51,8 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
      - Every deck sets a maximum step of 40 ns, and every conversion and
        standby run prints its CPU seconds.
      - ``cpu_s`` of every conversion and standby run. A conversion run takes
-       13 to 18 minutes of CPU in CI, against an aim of about 4
+       17 to 20 minutes of CPU in CI of commit e562412, against an aim of
+       about 4
        (finding W1, design notes, Section 1.1).
    * - R4
      - During START both filter states are equal, so a free decision would be
@@ -152,8 +153,8 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        that always has full drive (design notes, Section 5.6), and the phase
        generator went from 82 to 56 transistors. The option set stays at
        ``reltol=1e-4``, because looser sets gave wrong decisions or stops
-       (Sections 1.2 and 1.3). Open: a run takes 13 to 18 minutes of CPU,
-       against an aim of about 4.
+       (Sections 1.2 and 1.3). Open: a run takes 11 to 15 minutes of CPU
+       outside CI and 17 to 20 in CI, against an aim of about 4.
      - Every conversion run of ``signoff/monsil.toml`` finishes, with
        ``cpu_s`` (README, Section 1).
    * - W2
@@ -192,9 +193,10 @@ the last column are rows of ``signoff/monsil.toml`` and its locked limits.
        latch sized for matching (design notes, Section 5.6). Open at 0.9 of
        VDD (Section 5.10).
      - Rows ``comparator_offset_low``, ``_mid`` and ``_high`` (16 fixed-seed
-       samples at slow). The last run before the latch feet were stacked read
-       mean and 3σ of −0.6 and 6.0 mV, +0.7 and 4.7 mV, and +1.6 and 14.4 mV
-       at 0.1, 0.5 and 0.9 of VDD. The high row is in ``signoff/pending``.
+       samples at slow). In CI of commit e562412 one sample stopped (design
+       notes, Section 5.11), and the other 15 read mean and 3σ of −0.5 and
+       5.0 mV, −0.1 and 4.8 mV, and +1.2 and 13.1 mV at 0.1, 0.5 and 0.9 of
+       VDD. All three rows are in ``signoff/pending``.
    * - W6
      - 25 fF latch capacitors in the phase generator.
      - minor

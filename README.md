@@ -13,33 +13,33 @@ monsil is a duty-cycled, ratiometric digitizer for a twin-NTC resistive bridge o
 
 ## 1 Results
 
-The figures below come from ngspice 45 on the kit's models at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The whole-circuit figures simulate the core from its drawn and extracted layout (`make layout`, extracted by `signoff`), with the header and the phase generator as schematics. They come from `signoff run signoff/monsil.toml` in CI on 21 December (commit 8dc17c0), which read the same figures as the runs made with the same decks outside `signoff` before it. signoff's own table calls these rows "on the schematic", because the header and the phase generator have no layout; the core in them is the extracted netlist. A conversion run covers 248 cycles from EN rising, and the 16 mismatch samples of `transfer_error_mismatch` (all 0 % of span at tt and r = 0) are left out of the table.
+The figures below come from ngspice 45 on the kit's models at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The whole-circuit figures simulate the core from its drawn and extracted layout (`make layout`, extracted by `signoff`), with the header and the phase generator as schematics. They come from `signoff run signoff/monsil.toml` in CI on 21 December (commit e562412). signoff's own table calls these rows "on the schematic", because the header and the phase generator have no layout; the core in them is the extracted netlist. A conversion run covers 248 cycles from EN rising, and the 16 mismatch samples of `transfer_error_mismatch` (all 0 % of span at tt and r = 0) are left out of the table.
 
-The table below gives the figures of the specification's rows and of the conversion bench, each from the extracted core unless it says schematic.
+The table below gives the figures of the specification's rows and of the conversion bench, each from the extracted core.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| transfer error at r = −0.8 (% of span) | +3.5 | +4.0 | +3.5 | ±2 |
-| transfer error at r = −0.8, schematic core, outside CI (% of span) | +1.0 | | +1.0 | ±2 |
+| transfer error at r = −0.8 (% of span) | +1.0 | +1.0 | +1.0 | ±2 |
 | transfer error at r = 0 (% of span) | 0 | 0 | 0 | ±2, and ±0.75 at tt |
-| transfer error at r = +0.8 (% of span) | −0.5 | −0.5 | −0.5 | ±2 |
-| transfer error at r = +0.8 with 1 kΩ force line (% of span) | −0.5 | | | ±2 |
+| transfer error at r = +0.8 (% of span) | −1.0 | −1.0 | −1.0 | ±2 |
+| transfer error at r = +0.8 with 1 kΩ force line (% of span) | −1.0 | | | ±2 |
 | core alone at r = +0.8, phases from the bench (% of span) | −1.0 | −1.0 | −1.0 | ±2 |
-| wake-up, worst of three ratios (cycles) | 2 | 2 | 2 | ≤ 48 |
-| active power at r = 0 (nW) | 596 | 459 | 896 | ≤ 1000 at tt (500 stretch) |
-| standby current, worst of four EN drops (nA) | | | 55.4 | ≤ 50 |
+| wake-up, worst of three ratios (cycles) | 3 | 0 | 3 | ≤ 48 |
+| active power at r = 0 (nW) | 602 | 466 | 879 | ≤ 1000 at tt (500 stretch) |
+| standby current, worst of four EN drops (nA) | | | 34.5 | ≤ 50 |
 | nodes at mid-rail in standby | | | 0 | 0 |
 | decisions forced by START | 2 | 2 | 2 | 2 |
 | unsettled select at a phi1' fall | 0 | 0 | 0 | 0 |
 | Cs top plate beyond the rails, worst of three ratios (mV) | 0 | 0 | 0 | ≤ 100 |
 | DAC enables both high, or a second rise | 0 | 0 | 0 | 0 |
-| fitted filter pole at r = 0 | 0.9672 | 0.9665 | 0.9673 | |
-| fitted filter pole at r = −0.8 | 0.9674 | 0.9676 | 0.9628 | |
-| CPU of one conversion run at r = 0, eight runs on eight cores (s) | 998 | 1054 | 975 | |
+| loop pole less channel pole, r = −0.8 | +0.0003 | +0.0003 | +0.0001 | ±0.003 |
+| loop pole less channel pole, r = +0.8 | +0.0004 | +0.0003 | +0.0006 | ±0.003 |
+| comparator offset, mean and 3σ of 15 of 16 samples, 0.1 / 0.5 / 0.9 of VDD (mV) | | −0.5 ± 5.0 / −0.1 ± 4.8 / +1.2 ± 13.1 | | ±9.6 |
+| CPU of one conversion run at r = 0 in CI, eight runs on eight cores and other work on the machine (s) | 1144 | 1201 | 1117 | |
 
-Every conversion run finishes at every corner and ratio. At r = −0.8 the comparator of the extracted core decides as if offset by about 48 mV, and the error is +3.5 to +4 % of span, where the schematic core reads +1.0 % (design notes, Section 6.3). The standby current is over its limit through the leakage of two latch devices of the comparator (Section 6.4). Both are open.
+Every conversion run finishes at every corner and ratio. The comparator is drawn mirror-symmetric, and with it the conversion runs at r = −0.8 read the same +1.0 % of span as the schematic core did (design notes, Section 6.3), and its latch feet are stacked against leakage in standby (Section 6.4). The comparator's random offset at 0.9 of VDD is open (Section 5.10), and one of the 16 mismatch samples of the comparator bench stops with "timestep too small", so none of its three offset rows has a figure in CI (Section 5.11). In that CI run `signoff/monsil.toml` ended SIGNOFF FAIL for that reason alone, and the three rows now stand in `signoff/pending`.
 
-The drawn core alone signs off (SIGNOFF PASS for `signoff/core.toml` in the same CI run): DRC and LVS pass, and the core bench reads −1.0 % of span at r = +0.8 at every corner on the extracted netlist. It takes 13714 µm² and 3.85 fF of wiring on each Cs top plate, of which the plate's own edge gives 2.15 fF. A picture is in `doc/core_layout.png`.
+The drawn core alone signs off (SIGNOFF PASS for `signoff/core.toml` in the same CI run): DRC and LVS pass, the planted layout fault is caught by LVS, and the core bench meets its row on the extracted netlist at every corner. It takes 15211 µm² and 3.85 fF of wiring on each Cs top plate. A picture is in `doc/core_layout.png`. The runs at the crossing corners and under mismatch at full scale are in `doc/verification.rst`.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its reason and figure. The model, the decimator and its flow are not built yet.
 
@@ -72,10 +72,10 @@ The circuits are hand-written SPICE subcircuits on sg13_lv devices and cap_cmim,
 | spice/monsil.spice | analog top level |
 | layout/core.py | the drawn core, from the kit's PCells (`make layout`) |
 | layout/plot.py | renders the drawn core to doc/core_layout.png |
-| benches/*.sp | block benches, the core bench and the whole-circuit conversion and standby benches |
+| benches/*.sp | block benches, the core bench and the whole-circuit conversion and standby benches; channel_fixture.sp holds the channel bench's phases and the channel pair that the conversion bench reruns for its pole |
 | scripts/measure.py | figures of the conversion, core and standby benches |
 | signoff/monsil.toml | sign-off configuration of the digitizer, which includes the locked limits |
 | signoff/core.toml | sign-off configuration of the drawn core alone |
 | signoff/pending | every figure not yet met and every part not yet built |
 | verify/crossings.toml | block benches at the crossing corners, outside CI |
-| doc/ | review findings, design notes and the picture of the drawn core |
+| doc/ | review findings, design notes, verification runs outside CI and the picture of the drawn core |
