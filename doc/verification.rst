@@ -146,10 +146,10 @@ window lengths.
 
 ``make fullscale`` runs the conversion bench at slow and r = −0.8 and +0.8,
 over 16 fixed-seed mismatch samples each, on the extracted core of commit
-e562412. Only part of it ran. The first eight samples at r = −0.8 and the
-nominal run were stopped by the bench's 45-minute limit, because they shared
-the machine with a CI run, and r = +0.8 was not run. The eight samples that
-finished all hold 2 % of span.
+e562412. Only part of it ran. At r = −0.8 the nominal run and samples 1 to
+7 were stopped by the bench's 45-minute limit, because they shared the
+machine with a CI run, sample 16 was stopped before it finished, and r = +0.8
+was not run. The eight samples that finished all hold 2 % of span.
 
 .. list-table::
    :header-rows: 1
