@@ -430,11 +430,16 @@ signal. The long transfer devices (2 µm × 1 µm) turn on only when dna and dnb
 have nearly reached the tail, where the NMOS pair has lost its gain, so their
 own mismatch reaches the input with a gain above one. The change under trial
 is a shorter, wider transfer pair (4 µm × 0.5 µm, for a lower threshold at the
-same area) and a longer, narrower NMOS tail (0.15 µm × 10 µm), which keeps the
-pair saturated as its drains fall. Nominal at slow, that netlist resolves in
-20.3 ns and draws 84.5 nW, without hysteresis. Its 16-sample run has not
-finished, so it is not in the design, and the row stays open. The two earlier
-sizings of Section 5.6 are the first two attempts.
+same area) and a longer, narrower NMOS tail, which keeps the pair saturated as
+its drains fall. With a 0.15 µm × 10 µm tail, one of 16 samples at slow
+stopped with "timestep too small". With a 0.15 µm × 6 µm tail, a copy of the
+comparator bench outside the project finished all 16 samples at slow, with
+offsets of −2.5 to +2.5, −2 to +2.5 and −2.75 to +6 mV (σ 1.6, 1.1 and
+2.4 mV) at 0.1, 0.5 and 0.9 of VDD, a resolve time of 16.4 to 17.3 ns and
+about 105 nW. It is not in the design yet, because the drawn core, the
+conversion runs and CI have not been run on it, so the rows stay open. The
+two earlier sizings of Section 5.6 are the first two attempts, and this is
+the third.
 
 5.11 Comparator bench stop under mismatch
 -----------------------------------------
