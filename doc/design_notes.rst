@@ -434,9 +434,12 @@ same area) and a longer, narrower NMOS tail, which keeps the pair saturated as
 its drains fall. With a 0.15 µm × 10 µm tail, one of 16 samples at slow
 stopped with "timestep too small". With a 0.15 µm × 6 µm tail, a copy of the
 comparator bench outside the project finished all 16 samples at slow, with
-offsets of −2.5 to +2.5, −2 to +2.5 and −2.75 to +6 mV (σ 1.6, 1.1 and
-2.4 mV) at 0.1, 0.5 and 0.9 of VDD, a resolve time of 16.4 to 17.3 ns and
-about 105 nW. It is not in the design yet, because the drawn core, the
+mean and 3σ of −0.47 and 4.83 mV, −0.14 and 3.31 mV, and +0.53 and 7.12 mV
+at 0.1, 0.5 and 0.9 of VDD (samples at 0.9 from −2.75 to +6 mV), a resolve
+time of 16.4 to 17.3 ns and about 105 nW. Threshold shifts on one device at
+a time, scaled by the kit's mismatch constants, put 3.5 mV σ of the 4.3 mV
+at 0.9 of VDD in the transfer pair before the change and 1.2 mV of 2.3 mV
+after it. It is not in the design yet, because the drawn core, the
 conversion runs and CI have not been run on it, so the rows stay open. The
 two earlier sizings of Section 5.6 are the first two attempts, and this is
 the third.
